@@ -1,0 +1,39 @@
+* decode bench
+.include cells/demod.spice
+.include benches/fixture.inc
+
+* supply through 100 ohm onto 100 pF
+vsrc vsrc 0 {vdd}
+rsup vsrc vfield 100
+csup vfield 0 100p
+vsense vfield VDD 0
+vb vb 0 {vdd}
+
+* 50 us of steady carrier, eight short symbols, then short long long short
+.param t0 = 50u
+.param tshort = 6.25u
+.param tlong = 12.5u
+benv envsrc 0 v = 1 - gap(time - t0) - gap(time - t0 - tshort) - gap(time - t0 - 2*tshort)
++ - gap(time - t0 - 3*tshort) - gap(time - t0 - 4*tshort) - gap(time - t0 - 5*tshort)
++ - gap(time - t0 - 6*tshort) - gap(time - t0 - 7*tshort) - gap(time - t0 - 8*tshort)
++ - gap(time - t0 - 9*tshort) - gap(time - t0 - 9*tshort - tlong)
++ - gap(time - t0 - 9*tshort - 2*tlong) - gap(time - t0 - 10*tshort - 2*tlong)
+
+* 20 MHz carrier through the antenna source resistance
+brf rfsrc 0 v = {vpk}*v(envsrc)*sin(2*pi*20e6*time)
+rant rfsrc RF 25
+
+vpdsrc pdsrc 0 0
+xio CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 pdsrc vb bench_io
+xdut RF CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 VDD 0 demod
+
+.save v(envsrc) v(clk) v(data) v(vb)
+.tran 2n 140.5u 0 2n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata decode.dat v(envsrc) v(clk) v(data) v(vb)
+.endc
+.end

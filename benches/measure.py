@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""Bench figures from ngspice wrdata files."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+NO_EDGE = 999.0
+SHORT_US = 6.25
+LONG_US = 12.5
+GAP_US = 2.0
+EDGE_WINDOW_US = 1.0
+ENVELOPE_PERIOD_US = 0.05
+BIAS_FLOOR_A = 2e-9
+SETTLE_SPAN_US = 2.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, *names):
+    """Columns of a wrdata file with vector names, by name, as seconds and volts."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such data file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            rows = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable row ({error})") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no 'time' header (wr_singlescale and wr_vecnames unset?)")
+    if rows.shape[0] < 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns under {len(header)} names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not a number")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    return [columns["time"]] + [columns[name.lower()] for name in names]
+
+
+def crossings(time, value, level, rising):
+    """Interpolated times at which value passes level in one direction."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, at):
+    return float(np.interp(at, time, value))
+
+
+def gap_starts(time, envelope):
+    """Times at which the source envelope starts to fall from full carrier."""
+    return crossings(time, envelope, 1.0 - 1e-3, rising=False)
+
+
+def symbol_bits(starts):
+    """0 for a short symbol, 1 for a long one, between successive gap starts."""
+    bits = []
+    for width in np.diff(starts) * 1e6:
+        if abs(width - SHORT_US) < 0.5:
+            bits.append(0)
+        elif abs(width - LONG_US) < 0.5:
+            bits.append(1)
+        else:
+            raise MeasureError(f"symbol of {width:.3f} us is neither short nor long")
+    return bits
+
+
+def match_rises(starts, rises, window_s):
+    """Rises inside each gap's window, and the rises that fall in none."""
+    matched = [[r for r in rises if g <= r < g + window_s] for g in starts]
+    taken = {r for group in matched for r in group}
+    extra = [r for r in rises if r not in taken]
+    return matched, extra
+
+
+def data_at(time, data, rises, index, threshold):
+    """DATA level after rise index, sampled halfway to the next rise."""
+    start = rises[index]
+    stop = rises[index + 1] if index + 1 < len(rises) else min(start + 3e-6, time[-1])
+    return int(sample(time, data, 0.5 * (start + stop)) > threshold)
+
+
+def decode(time, envelope, clk, data, supply):
+    """Errors (wrong DATA, missing or extra CLK rises) and the worst gap-to-edge delay."""
+    threshold = 0.5 * supply[-1]
+    starts = gap_starts(time, envelope)
+    if len(starts) < 2:
+        raise MeasureError("the stimulus has fewer than two gaps")
+    bits = symbol_bits(starts)
+    rises = crossings(time, clk, threshold, rising=True)
+    matched, extra = match_rises(starts, rises, GAP_US * 1e-6)
+    errors = len(extra)
+    delays = []
+    for index, group in enumerate(matched):
+        if not group:
+            errors += 1 + (index > 0)
+            delays.append(NO_EDGE)
+            continue
+        errors += len(group) - 1
+        delays.append((group[0] - starts[index]) * 1e6)
+        if index > 0:
+            position = int(np.searchsorted(rises, group[0]))
+            if data_at(time, data, rises, position, threshold) != bits[index - 1]:
+                errors += 1
+    return {"errors": errors, "delay_us": max(delays), "gaps": len(starts)}
+
+
+def first_correct_edge(time, envelope, clk, data, supply, begin, end):
+    """Time of the first correct CLK rise in [begin, end), or None.
+
+    From that rise on, every gap gives exactly one rise within the edge window, no other rise
+    comes, and DATA is right from the next edge on.
+    """
+    threshold = 0.5 * supply[-1]
+    keep = (time >= begin) & (time < end)
+    time, envelope, clk, data = time[keep], envelope[keep], clk[keep], data[keep]
+    starts = gap_starts(time, envelope)
+    if len(starts) < 2:
+        raise MeasureError("the start-up stimulus has fewer than two gaps in its phase")
+    bits = symbol_bits(starts)
+    rises = crossings(time, clk, threshold, rising=True)
+    matched, _ = match_rises(starts, rises, EDGE_WINDOW_US * 1e-6)
+    for first, group in enumerate(matched):
+        if len(group) != 1:
+            continue
+        later = rises[rises >= group[0]]
+        if len(later) != len(starts) - first:
+            continue
+        if any(len(matched[j]) != 1 or matched[j][0] != later[j - first] for j in range(first, len(starts))):
+            continue
+        if all(data_at(time, data, later, j - first, threshold) == bits[j - 1] for j in range(first + 1, len(starts))):
+            return float(group[0])
+    return None
+
+
+def startup(time, envelope, clk, data, supply, source, powerdown, supply_start):
+    """Start-up figures, counted from the stimulus.
+
+    supply_us runs from the supply ramp source passing supply_start, pd_us from the power-down
+    source falling through half its swing, each to the first correct CLK rise after it.
+    """
+    ramp = crossings(time, source, supply_start, rising=True)
+    if len(ramp) != 1:
+        raise MeasureError(f"the supply source passes {supply_start} V {len(ramp)} times")
+    half = 0.5 * np.max(powerdown)
+    raised = crossings(time, powerdown, half, rising=True)
+    released = crossings(time, powerdown, half, rising=False)
+    if len(raised) != 1 or len(released) != 1 or not ramp[0] < raised[0] < released[0]:
+        raise MeasureError("the power-down source must rise once after the ramp and fall once")
+    figures = {}
+    for name, stimulus, stop in (("supply_us", ramp[0], raised[0]), ("pd_us", released[0], time[-1] + 1.0)):
+        edge = first_correct_edge(time, envelope, clk, data, supply, stimulus, stop)
+        figures[name] = NO_EDGE if edge is None else (edge - stimulus) * 1e6
+    low, high = 0.1 * supply[-1], 0.9 * supply[-1]
+    middle = (clk > low) & (clk < high)
+    figures["clk_mid_us"] = float(np.sum(np.diff(time)[middle[:-1]])) * 1e6
+    return figures
+
+
+def settle_time(time, current, begin, end):
+    """Time after begin from which current stays within 10% of its final value, or None.
+
+    The final value is the mean of the last span of the window; a line below the floor or
+    still drifting by more than 2% across that span has no final value.
+    """
+    end = min(end, time[-1])
+    span = SETTLE_SPAN_US * 1e-6
+    final = mean(time, current, end - span, end)
+    if abs(final) < BIAS_FLOOR_A:
+        return None
+    drift = mean(time, current, end - 0.5 * span, end) - mean(time, current, end - span, end - 0.5 * span)
+    if abs(drift) > 0.02 * abs(final):
+        return None
+    keep = (time >= begin) & (time < end)
+    time, current = time[keep], current[keep]
+    if len(time) < 2:
+        raise MeasureError("no samples in the settling window")
+    outside = np.nonzero(np.abs(current - final) > 0.1 * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time) or time[last + 1] > end - span:
+        return None
+    return float(time[last + 1] - begin)
+
+
+def bias_startup(time, currents, source, powerdown, supply_start):
+    """Worst settling time of the bias lines after the supply ramp and after PD release."""
+    ramp = crossings(time, source, supply_start, rising=True)
+    half = 0.5 * np.max(powerdown)
+    raised = crossings(time, powerdown, half, rising=True)
+    released = crossings(time, powerdown, half, rising=False)
+    if len(ramp) != 1 or len(raised) != 1 or len(released) != 1 or not ramp[0] < raised[0] < released[0]:
+        raise MeasureError("the bias stimulus needs one ramp, then one PD pulse")
+    worst = 0.0
+    for current in currents:
+        for begin, end in ((ramp[0], raised[0]), (released[0], time[-1])):
+            settled = settle_time(time, current, begin, end)
+            if settled is None:
+                return NO_EDGE
+            worst = max(worst, settled * 1e6)
+    return worst
+
+
+def mean(time, value, begin, end):
+    """Time average of value over [begin, end]."""
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"window {begin:g} to {end:g} s lies outside the run")
+    grid = np.union1d(time[(time > begin) & (time < end)], [begin, end])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (end - begin))
+
+
+def moving_mean(time, value, span):
+    """Average over one span, centred, on the time grid of the data."""
+    grid = np.arange(time[0], time[-1], span / 20.0)
+    level = np.interp(grid, time, value)
+    width = 20
+    kernel = np.ones(width) / width
+    return grid, np.convolve(level, kernel, mode="same")
+
+
+def detector(time, env_low, env_high, envelope):
+    """Largest difference of the two period-averaged envelopes across the first gap."""
+    starts = gap_starts(time, envelope)
+    if len(starts) == 0:
+        raise MeasureError("the detector stimulus has no gap")
+    gap = starts[0]
+    begin, end = gap - 1e-6, gap + 2e-6
+    if begin < time[0] or end > time[-1]:
+        raise MeasureError("the run does not cover 1 us before to 2 us after the gap")
+    grid, low = moving_mean(time, env_low, ENVELOPE_PERIOD_US * 1e-6)
+    _, high = moving_mean(time, env_high, ENVELOPE_PERIOD_US * 1e-6)
+    window = (grid >= begin) & (grid <= end)
+    before = (grid >= begin) & (grid < gap)
+    reference = float(np.mean(low[before]))
+    if reference <= 0:
+        raise MeasureError("the 20 MHz envelope is not above zero before the gap")
+    error = float(np.max(np.abs(high[window] - low[window]))) / reference * 100
+    return {"error_pct": error, "env_high_v": reference, "env_high_869_v": float(np.mean(high[before]))}
+
+
+def offset(time, inp, inn, out, supply):
+    """Trip offset INN - INP in mV at each common mode, up and down crossings averaged."""
+    threshold = 0.5 * supply[-1]
+    figures = {}
+    low_cm = inn < threshold
+    for name, phase in (("low_cm_mv", low_cm), ("high_cm_mv", ~low_cm)):
+        t = time[phase]
+        if len(t) < 2:
+            raise MeasureError(f"no samples for {name}")
+        o = out[phase]
+        falls = crossings(t, o, threshold, rising=False)
+        rises = crossings(t, o, threshold, rising=True)
+        if len(falls) != 1 or len(rises) != 1:
+            figures[name] = NO_EDGE
+            continue
+        trips = [sample(time, inn, at) - sample(time, inp, at) for at in (falls[0], rises[0])]
+        figures[name] = 1e3 * 0.5 * (trips[0] + trips[1])
+    return figures
+
+
+def run(bench, folder):
+    path = os.path.join(folder, f"{bench}.dat")
+    if bench == "decode":
+        time, envelope, clk, data, supply = load(path, "v(envsrc)", "v(clk)", "v(data)", "v(vb)")
+        figures = decode(time, envelope, clk, data, supply)
+    elif bench == "startup":
+        time, envelope, clk, data, supply, source, powerdown, current = load(
+            path, "v(envsrc)", "v(clk)", "v(data)", "v(vb)", "v(vsrc)", "v(pdsrc)", "i(vsense)")
+        figures = startup(time, envelope, clk, data, supply, source, powerdown, 1.4)
+        figures["peak_supply_ua"] = float(np.max(current)) * 1e6
+    elif bench in ("active", "powerdown"):
+        time, current = load(path, "i(vsense)")
+        span = time[-1] - time[0]
+        average = mean(time, current, time[-1] - 0.5 * span, time[-1])
+        figures = {"supply_ua": average * 1e6} if bench == "active" else {"supply_na": average * 1e9}
+    elif bench == "bias":
+        names = ("i(vsense_det)", "i(vsense_slc)", "i(vsense_int)", "i(vsense_dsc)")
+        time, source, powerdown, *currents = load(path, "v(vsrc)", "v(pdsrc)", *names)
+        figures = {"startup_us": bias_startup(time, currents, source, powerdown, 1.4)}
+        for name, current in zip(("det", "slc", "int", "dsc"), currents):
+            figures[f"final_{name}_na"] = mean(time, current, time[-1] - SETTLE_SPAN_US * 1e-6, time[-1]) * 1e9
+    elif bench == "detector":
+        time, env_low, env_high, envelope = load(path, "v(env20)", "v(env869)", "v(envsrc)")
+        figures = detector(time, env_low, env_high, envelope)
+    elif bench == "offset":
+        time, inp, inn, out, supply = load(path, "v(inp)", "v(inn)", "v(out)", "v(vb)")
+        figures = offset(time, inp, inn, out, supply)
+    else:
+        raise MeasureError(f"no measurement for bench '{bench}'")
+    return figures
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: measure.py BENCH [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("measure.py: no folder given and SIGNOFF_DIR unset", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[1], folder)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure.py: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

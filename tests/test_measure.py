@@ -1,0 +1,309 @@
+"""Known-answer tests of the bench measurements."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+STEP = 5e-9
+VDD = 1.5
+
+
+def envelope_of(time, starts):
+    level = np.ones_like(time)
+    for start in starts:
+        x = time - start
+        level -= 0.9 * (np.clip(x / 125e-9, 0, 1) - np.clip((x - 2e-6) / 125e-9, 0, 1))
+    return level
+
+
+def pulses(time, edges, width=1.5e-6):
+    """Logic high from each edge for width, 5 ns edges."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level += np.clip((time - edge) / 5e-9, 0, 1) - np.clip((time - edge - width) / 5e-9, 0, 1)
+    return VDD * np.clip(level, 0, 1)
+
+
+def levels(time, changes, initial=0):
+    """A logic level that takes each (time, bit) from that time on."""
+    level = np.full_like(time, float(initial))
+    for at, bit in changes:
+        level[time >= at] = bit
+    return VDD * level
+
+
+def decode_pattern():
+    widths = [6.25e-6] * 9 + [12.5e-6, 12.5e-6, 6.25e-6]
+    starts = 50e-6 + np.concatenate([[0], np.cumsum(widths)])
+    bits = [0] * 9 + [1, 1, 0]
+    return starts, bits
+
+
+def decode_traces(delays=None, drop=None, extra=None, flip=None, invert=False):
+    starts, bits = decode_pattern()
+    time = np.arange(0, starts[-1] + 3e-6, STEP)
+    delays = delays or [0.4e-6] * len(starts)
+    edges = [g + d for index, (g, d) in enumerate(zip(starts, delays)) if index != drop]
+    edges_all = sorted(edges + ([extra] if extra is not None else []))
+    clk = pulses(time, edges_all)
+    changes = []
+    for index, (g, d) in enumerate(zip(starts, delays)):
+        if index == 0 or index == drop:
+            continue
+        bit = bits[index - 1] ^ (index == flip) ^ invert
+        changes.append((g + d + 20e-9, bit))
+    data = levels(time, changes)
+    return time, envelope_of(time, starts), clk, data, np.full_like(time, VDD)
+
+
+def test_decode_clean():
+    figures = measure.decode(*decode_traces())
+    assert figures["errors"] == 0
+    assert figures["delay_us"] == pytest.approx(0.4, abs=0.01)
+    assert figures["gaps"] == 13
+
+
+@pytest.mark.parametrize("order", [(0.3e-6, 0.7e-6), (0.7e-6, 0.3e-6)])
+def test_decode_worst_delay_in_both_orders(order):
+    delays = [order[i % 2] for i in range(13)]
+    figures = measure.decode(*decode_traces(delays=delays))
+    assert figures["errors"] == 0
+    assert figures["delay_us"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_decode_missing_rise():
+    figures = measure.decode(*decode_traces(drop=5))
+    assert figures["errors"] == 2
+    assert figures["delay_us"] == measure.NO_EDGE
+
+
+def test_decode_extra_rise_under_steady_carrier():
+    figures = measure.decode(*decode_traces(extra=20e-6))
+    assert figures["errors"] == 1
+
+
+def test_decode_one_wrong_bit():
+    assert measure.decode(*decode_traces(flip=10))["errors"] == 1
+
+
+def test_decode_inverted_data():
+    assert measure.decode(*decode_traces(invert=True))["errors"] == 12
+
+
+def test_decode_late_rise_is_missed_not_matched_to_next_gap():
+    starts, _ = decode_pattern()
+    delays = [0.4e-6] * len(starts)
+    delays[4] = 2.5e-6
+    figures = measure.decode(*decode_traces(delays=delays))
+    assert figures["errors"] >= 2
+    assert figures["delay_us"] == measure.NO_EDGE
+
+
+START_OFFSETS_US = [22.4, 34.9, 47.4, 59.9, 66.15, 78.65, 84.9, 91.15]
+START_BITS = [1, 1, 1, 0, 1, 0, 0]
+
+
+def startup_traces(ready_us, release_ready_us=None, false_rise_us=None, stuck=False):
+    """A circuit that gives correct edges 0.5 us after each gap once it is ready."""
+    t14 = 1e-6 + 5e-6 * 1.4 / VDD
+    tpd = t14 + 95e-6
+    trel = tpd + 50e-6
+    time = np.arange(0, trel + 96e-6, STEP)
+    source = np.clip((time - 1e-6) / 5e-6, 0, 1) * VDD
+    powerdown = np.where((time >= tpd) & (time < trel), VDD, 0.0)
+    starts = []
+    edges = []
+    changes = []
+    for stimulus, ready in ((t14, ready_us), (trel, release_ready_us if release_ready_us is not None else ready_us)):
+        local = [stimulus + 1e-6 * offset for offset in START_OFFSETS_US]
+        starts += local
+        for index, g in enumerate(local):
+            if g - stimulus >= ready * 1e-6:
+                edges.append(g + 0.5e-6)
+                if index > 0:
+                    changes.append((g + 0.52e-6, START_BITS[index - 1]))
+    if false_rise_us is not None:
+        edges.append(trel + false_rise_us * 1e-6)
+    clk = np.full_like(time, VDD) if stuck else pulses(time, sorted(edges))
+    data = levels(time, changes)
+    return time, envelope_of(time, starts), clk, data, np.full_like(time, VDD), source, powerdown
+
+
+def test_startup_ready_early():
+    figures = measure.startup(*startup_traces(ready_us=20), 1.4)
+    assert figures["supply_us"] == pytest.approx(22.9, abs=0.01)
+    assert figures["pd_us"] == pytest.approx(22.9, abs=0.01)
+
+
+def test_startup_late_circuit_reads_over_60_us():
+    figures = measure.startup(*startup_traces(ready_us=48), 1.4)
+    assert figures["supply_us"] == pytest.approx(60.4, abs=0.01)
+    assert figures["supply_us"] > 60
+
+
+@pytest.mark.parametrize("first, second", [(20, 40), (40, 20)])
+def test_startup_phases_are_kept_apart(first, second):
+    figures = measure.startup(*startup_traces(ready_us=first, release_ready_us=second), 1.4)
+    expected = {20: 22.9, 40: 47.9}
+    assert figures["supply_us"] == pytest.approx(expected[first], abs=0.01)
+    assert figures["pd_us"] == pytest.approx(expected[second], abs=0.01)
+
+
+def test_startup_false_rise_at_release_is_not_a_correct_edge():
+    figures = measure.startup(*startup_traces(ready_us=20, false_rise_us=0.3), 1.4)
+    assert figures["pd_us"] == pytest.approx(22.9, abs=0.01)
+
+
+def test_startup_stuck_clock():
+    figures = measure.startup(*startup_traces(ready_us=20, stuck=True), 1.4)
+    assert figures["supply_us"] == measure.NO_EDGE
+    assert figures["pd_us"] == measure.NO_EDGE
+
+
+def bias_traces(taus, finals):
+    t14 = 1e-6 + 5e-6 * 1.4 / VDD
+    tpd = t14 + 40e-6
+    trel = tpd + 20e-6
+    time = np.arange(0, trel + 40e-6, 10e-9)
+    source = np.clip((time - 1e-6) / 5e-6, 0, 1) * VDD
+    powerdown = np.where((time >= tpd) & (time < trel), VDD, 0.0)
+    currents = []
+    for tau, final in zip(taus, finals):
+        current = np.zeros_like(time)
+        for begin, end in ((t14, tpd), (trel, time[-1] + 1)):
+            inside = (time >= begin) & (time < end)
+            current[inside] = final * (1 - np.exp(-(time[inside] - begin) / tau))
+        currents.append(current)
+    return time, currents, source, powerdown
+
+
+def test_bias_settling_time():
+    time, currents, source, powerdown = bias_traces([2e-6], [10e-9])
+    assert measure.bias_startup(time, currents, source, powerdown, 1.4) == pytest.approx(2 * np.log(10), abs=0.05)
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_bias_worst_line_in_both_orders(taus):
+    time, currents, source, powerdown = bias_traces(list(taus), [10e-9, 12e-9])
+    assert measure.bias_startup(time, currents, source, powerdown, 1.4) == pytest.approx(3 * np.log(10), abs=0.05)
+
+
+def test_bias_stuck_at_zero():
+    time, currents, source, powerdown = bias_traces([2e-6, 2e-6], [10e-9, 0.0])
+    assert measure.bias_startup(time, currents, source, powerdown, 1.4) == measure.NO_EDGE
+
+
+def test_bias_slow_line_reads_over_the_limit():
+    time, currents, source, powerdown = bias_traces([30e-6], [10e-9])
+    assert measure.bias_startup(time, currents, source, powerdown, 1.4) > 20
+
+
+def test_bias_still_drifting_at_the_end():
+    time, currents, source, powerdown = bias_traces([2e-6], [10e-9])
+    drifting = currents[0] * np.exp(time / 10e-6)
+    assert measure.bias_startup(time, [drifting], source, powerdown, 1.4) == measure.NO_EDGE
+
+
+def detector_traces(scale, ripple=0.0):
+    time = np.arange(0, 11e-6, 1e-9)
+    envelope = envelope_of(time, [8e-6])
+    base = 0.3 * np.clip(envelope, 0.1, 1.0)
+    carrier = ripple * np.sin(2 * np.pi * 20e6 * time)
+    return time, base + carrier, scale * base, envelope
+
+
+@pytest.mark.parametrize("scale", [1.05, 0.95])
+def test_detector_error_either_sign(scale):
+    figures = measure.detector(*detector_traces(scale))
+    assert figures["error_pct"] == pytest.approx(5.0, abs=0.05)
+    assert figures["env_high_v"] == pytest.approx(0.3, abs=0.001)
+
+
+def test_detector_period_average_removes_ripple():
+    figures = measure.detector(*detector_traces(1.0, ripple=0.02))
+    assert figures["error_pct"] < 0.5
+
+
+def offset_traces(low_mv, high_mv, delay=0.3e-6):
+    time = np.arange(0, 58e-6, 5e-9)
+    inn = np.where(time < 29e-6, 0.1, VDD - 0.1)
+    shape = np.interp(time, [0, 4e-6, 16e-6, 28e-6, 30e-6, 34e-6, 46e-6, 58e-6],
+                      [0.03, 0.03, -0.09, 0.03, 0.03, 0.03, -0.09, 0.03])
+    inp = inn + shape
+    trip = np.where(time < 29e-6, -low_mv, -high_mv) * 1e-3
+    delayed = np.interp(time - delay, time, shape - trip)
+    out = np.where(delayed < 0, VDD, 0.0)
+    return time, inp, inn, out, np.full_like(time, VDD)
+
+
+@pytest.mark.parametrize("low, high", [(25.0, 35.0), (35.0, 25.0)])
+def test_offset_both_common_modes(low, high):
+    figures = measure.offset(*offset_traces(low, high))
+    assert figures["low_cm_mv"] == pytest.approx(low, abs=0.5)
+    assert figures["high_cm_mv"] == pytest.approx(high, abs=0.5)
+
+
+def test_offset_sign_follows_carrier_on_direction():
+    figures = measure.offset(*offset_traces(-20.0, -20.0))
+    assert figures["low_cm_mv"] == pytest.approx(-20.0, abs=0.5)
+
+
+def test_offset_output_that_never_trips():
+    time, inp, inn, out, supply = offset_traces(30.0, 30.0)
+    figures = measure.offset(time, inp, inn, np.zeros_like(out), supply)
+    assert figures["low_cm_mv"] == measure.NO_EDGE
+
+
+def write_data(folder, name, header, rows):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+    return path
+
+
+def test_active_average(tmp_path):
+    time = np.arange(0, 40e-6, 10e-9)
+    current = 0.5e-6 + 0.2e-6 * np.sin(2 * np.pi * 20e6 * time)
+    current[time < 10e-6] = 5e-6
+    write_data(tmp_path, "active.dat", ["time", "i(vsense)"], zip(time, current))
+    figures = measure.run("active", str(tmp_path))
+    assert figures["supply_ua"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_powerdown_in_nanoamperes(tmp_path):
+    time = np.arange(0, 20e-6, 10e-9)
+    write_data(tmp_path, "powerdown.dat", ["time", "i(vsense)"], zip(time, np.full_like(time, 7e-9)))
+    assert measure.run("powerdown", str(tmp_path))["supply_na"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.run("active", str(tmp_path))
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "no_time_header.dat", "missing_column.dat", "not_a_number.dat"])
+def test_bad_input_fails(tmp_path, case):
+    with open(os.path.join(CASES, case)) as source:
+        (tmp_path / "active.dat").write_text(source.read())
+    with pytest.raises(measure.MeasureError):
+        measure.run("active", str(tmp_path))
+
+
+def test_unknown_bench_fails(tmp_path):
+    assert measure.main(["measure.py", "nobench", str(tmp_path)]) == 1
+
+
+def test_cli_prints_figures(tmp_path, capsys):
+    time = np.arange(0, 20e-6, 10e-9)
+    write_data(tmp_path, "powerdown.dat", ["time", "i(vsense)"], zip(time, np.full_like(time, 3e-9)))
+    assert measure.main(["measure.py", "powerdown", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip() == "supply_na = 3"
