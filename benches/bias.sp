@@ -30,6 +30,8 @@ xint CLK RAMP ibint_pin HOLD VDD 0 integ
 xdsc RAMP CLK DATA 0 0 0 ibdsc_pin HOLD VDD 0 discrim
 
 .save v(vsrc) v(pdsrc) i(vsense_det) i(vsense_slc) i(vsense_int) i(vsense_dsc)
+* gear integration, because trapezoidal steps ring on the sensed line currents
+.options method=gear
 .tran 5n {trel + 40u} 0 20n
 .control
 run

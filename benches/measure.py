@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -15,6 +16,9 @@ EDGE_WINDOW_US = 1.0
 ENVELOPE_PERIOD_US = 0.05
 BIAS_FLOOR_A = 2e-9
 SETTLE_SPAN_US = 2.0
+TRIM_CODES = 8
+TRIM_TARGET_US = 9.0
+TRIM_CODE_FILE = "benches/trim_code.inc"
 
 
 class MeasureError(Exception):
@@ -118,6 +122,26 @@ def decode(time, envelope, clk, data, supply):
             if data_at(time, data, rises, position, threshold) != bits[index - 1]:
                 errors += 1
     return {"errors": errors, "delay_us": max(delays), "gaps": len(starts)}
+
+
+def symbols(time, envelope, clk, data, supply):
+    """One line a gap: its start, the CLK rise, DATA after it and the symbol that just ended."""
+    threshold = 0.5 * supply[-1]
+    starts = gap_starts(time, envelope)
+    bits = symbol_bits(starts)
+    rises = crossings(time, clk, threshold, rising=True)
+    matched, _ = match_rises(starts, rises, GAP_US * 1e-6)
+    lines = [f"{'gap_us':>9} {'clk_us':>9} {'delay_us':>8} {'DATA':>4} {'sent':>4}"]
+    for index, group in enumerate(matched):
+        sent = "-" if index == 0 else "SL"[bits[index - 1]]
+        if not group:
+            lines.append(f"{starts[index] * 1e6:9.3f} {'none':>9} {'':>8} {'':>4} {sent:>4}")
+            continue
+        position = int(np.searchsorted(rises, group[0]))
+        bit = "SL"[data_at(time, data, rises, position, threshold)]
+        delay = (group[0] - starts[index]) * 1e6
+        lines.append(f"{starts[index] * 1e6:9.3f} {group[0] * 1e6:9.3f} {delay:8.3f} {bit:>4} {sent:>4}")
+    return lines
 
 
 def first_correct_edge(time, envelope, clk, data, supply, begin, end):
@@ -274,9 +298,52 @@ def offset(time, inp, inn, out, supply):
     return figures
 
 
+def committed_code(path):
+    """The trim code that the benches tie, from its one include file."""
+    with open(path) as handle:
+        for line in handle:
+            found = re.fullmatch(r"\s*\.param\s+trim_code\s*=\s*(\d+)\s*", line)
+            if found:
+                return int(found.group(1))
+    raise MeasureError(f"{path}: no '.param trim_code = N' line")
+
+
+def decision_time(time, clk, decision, supply):
+    """From the CLK rise that resets the ramp to the comparator's next rise, in us."""
+    threshold = 0.5 * supply[-1]
+    edges = crossings(time, clk, threshold, rising=True)
+    if len(edges) != 1:
+        raise MeasureError(f"the trim stimulus has {len(edges)} CLK rises, not one")
+    after = crossings(time, decision, threshold, rising=True)
+    after = after[after > edges[0]]
+    return NO_EDGE if len(after) == 0 else (after[0] - edges[0]) * 1e6
+
+
+def trim(times, code):
+    """Decision time at the committed code, its margins, and the code that should be committed.
+
+    That code gives the shortest decision time at or above 9 us.
+    """
+    if not 0 <= code < len(times):
+        raise MeasureError(f"committed code {code} is not one of the {len(times)} codes")
+    figures = {f"decision_us_code{index}": value for index, value in enumerate(times)}
+    figures["decision_us"] = times[code]
+    figures["short_margin_us"] = times[code] - SHORT_US
+    figures["long_margin_us"] = LONG_US - times[code]
+    candidates = [index for index in range(len(times)) if TRIM_TARGET_US <= times[index] < NO_EDGE]
+    best = min(candidates, key=lambda index: times[index]) if candidates else -1
+    figures["best_code"] = best
+    figures["committed_is_best"] = int(best == code)
+    return figures
+
+
 def run(bench, folder):
     path = os.path.join(folder, f"{bench}.dat")
-    if bench == "decode":
+    if bench == "symbols":
+        time, envelope, clk, data, supply = load(os.path.join(folder, "decode.dat"), "v(envsrc)", "v(clk)", "v(data)", "v(vb)")
+        print("\n".join(symbols(time, envelope, clk, data, supply)))
+        figures = decode(time, envelope, clk, data, supply)
+    elif bench == "decode":
         time, envelope, clk, data, supply = load(path, "v(envsrc)", "v(clk)", "v(data)", "v(vb)")
         figures = decode(time, envelope, clk, data, supply)
     elif bench == "startup":
@@ -296,11 +363,22 @@ def run(bench, folder):
         for name, current in zip(("det", "slc", "int", "dsc"), currents):
             figures[f"final_{name}_na"] = mean(time, current, time[-1] - SETTLE_SPAN_US * 1e-6, time[-1]) * 1e9
     elif bench == "detector":
-        time, env_low, env_high, envelope = load(path, "v(env20)", "v(env869)", "v(envsrc)")
+        time, env_low, env_high, envelope, pad_low, pad_high = load(
+            path, "v(env20)", "v(env869)", "v(envsrc)", "v(pad20)", "v(pad869)")
         figures = detector(time, env_low, env_high, envelope)
+        gap = gap_starts(time, envelope)[0]
+        before = (time >= gap - 1e-6) & (time < gap)
+        figures["pad_peak_20_v"] = float(np.max(np.abs(pad_low[before])))
+        figures["pad_peak_869_v"] = float(np.max(np.abs(pad_high[before])))
     elif bench == "offset":
         time, inp, inn, out, supply = load(path, "v(inp)", "v(inn)", "v(out)", "v(vb)")
         figures = offset(time, inp, inn, out, supply)
+    elif bench == "trim":
+        times = []
+        for code in range(TRIM_CODES):
+            time, clk, decision, supply = load(os.path.join(folder, f"trim_{code}.dat"), "v(clk)", "decision", "v(vb)")
+            times.append(decision_time(time, clk, decision, supply))
+        figures = trim(times, committed_code(TRIM_CODE_FILE))
     else:
         raise MeasureError(f"no measurement for bench '{bench}'")
     return figures

@@ -307,3 +307,47 @@ def test_cli_prints_figures(tmp_path, capsys):
     write_data(tmp_path, "powerdown.dat", ["time", "i(vsense)"], zip(time, np.full_like(time, 3e-9)))
     assert measure.main(["measure.py", "powerdown", str(tmp_path)]) == 0
     assert capsys.readouterr().out.strip() == "supply_na = 3"
+
+
+def test_symbol_listing_marks_each_gap():
+    lines = measure.symbols(*decode_traces(drop=3))
+    assert len(lines) == 14
+    assert "none" in lines[4]
+    assert lines[11].split()[-2:] == ["L", "L"]
+    assert lines[13].split()[-2:] == ["S", "S"]
+
+
+def trim_traces(decision_us):
+    time = np.arange(0, 30e-6, 10e-9)
+    clk = pulses(time, [15e-6], width=2e-6)
+    decision = levels(time, [(0, 1), (15.05e-6, 0), (15e-6 + decision_us * 1e-6, 1)], initial=1)
+    return time, clk, decision, np.full_like(time, VDD)
+
+
+def test_decision_time_from_the_clock_edge():
+    assert measure.decision_time(*trim_traces(9.2)) == pytest.approx(9.2, abs=0.01)
+
+
+def test_decision_time_without_a_comparator_rise():
+    time, clk, _, supply = trim_traces(9.2)
+    assert measure.decision_time(time, clk, np.zeros_like(time), supply) == measure.NO_EDGE
+
+
+@pytest.mark.parametrize("times, best", [([8.5, 8.8, 9.1, 9.4, 9.7, 10.0, 10.3, 10.6], 2),
+                                         ([10.6, 10.3, 10.0, 9.7, 9.4, 9.1, 8.8, 8.5], 5)])
+def test_trim_best_code_either_direction(times, best):
+    figures = measure.trim(times, 2)
+    assert figures["best_code"] == best
+    assert figures["committed_is_best"] == int(best == 2)
+    assert figures["decision_us"] == times[2]
+    assert figures["long_margin_us"] == pytest.approx(12.5 - times[2])
+    assert figures["short_margin_us"] == pytest.approx(times[2] - 6.25)
+
+
+def test_committed_code_file(tmp_path):
+    path = tmp_path / "code.inc"
+    path.write_text("* committed trim code\n.param trim_code = 5\n.param trim_bit0 = 1\n")
+    assert measure.committed_code(str(path)) == 5
+    path.write_text("* nothing here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.committed_code(str(path))

@@ -1,0 +1,45 @@
+# sukra-demod
+
+CONFIG ?= signoff/demod.toml
+BENCH ?= decode
+CORNER ?= tt
+VPK ?= 0.3
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all setup demo sim unit test signoff pending clean
+
+all: test
+
+# Python packages the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Decode the four-symbol pattern at typical and list the symbols
+demo: setup
+	$(SIGNOFF) sim $(CONFIG) decode --corner tt --at vpk=$(VPK)
+	$(PYTHON) benches/measure.py symbols build/signoff/demod.sim.decode/spec/decode/tt_vpk_$(VPK)
+
+# One bench at one corner while designing
+sim:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole, then the open items
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+test: unit signoff
+
+clean:
+	rm -rf build
