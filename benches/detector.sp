@@ -5,7 +5,7 @@ vsrc VDD 0 {vdd}
 vpd PD 0 0
 
 * one gap after the envelope has settled
-.param tgap = 8u
+.param tgap = 5u
 benv envsrc 0 v = 1 - gap(time - tgap)
 
 * 20 MHz reference through the source resistance
@@ -15,26 +15,49 @@ rant20 src20 pad20 25
 cpad20 pad20 0 0.8p
 xenv20 pad20 env20 ib20 hold20 VDD 0 envdet
 
-* 869 MHz through the lumped antenna, tuned to the pad capacitance
-.param cdet = 0.25p
-.param cpad = {0.8p + cdet}
-.param lant = {1/((2*pi*869e6)**2*cpad)}
-.param qant = {1/(2*pi*869e6*25*cpad)}
-.param a869 = {vpk/qant}
+* 869 MHz through the lumped antenna
+* lant and a869 start from a pad guess and are tuned below
+.param w869 = {2*3.14159265358979*869e6}
+.param lant = {1/(w869*w869*1.3p)}
+.param a869 = {vpk*w869*25*1.3p}
+.csparam omega = {w869}
+.csparam lstart = {lant}
+.csparam astart = {a869}
 xbias869 PD hold869 ib869 nc869a nc869b nc869c VDD 0 bias
 brf869 src869 0 v = {a869}*v(envsrc)*sin(2*pi*869e6*time)
-rant869 src869 ant869 25
+vac869 src869 drive869 dc 0 ac 1
+rant869 drive869 ant869 25
 lant ant869 pad869 {lant}
 cpad869 pad869 0 0.8p
 xenv869 pad869 env869 ib869 hold869 VDD 0 envdet
 
-.save v(envsrc) v(env20) v(env869) v(pad20) v(pad869)
-.tran 20p 11u 0 40p
+.save v(envsrc) v(env20) v(env869) v(pad20) v(pad869) v(ant869)
 .control
-run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* resonate the antenna with the pad capacitance at the operating point
+ac lin 1 869meg 869meg
+let cpad = real(-(v(ant869) - v(pad869))/(omega*omega*lstart*v(pad869)))
+let ltuned = 1/(omega*omega*cpad)
+let aguess = astart*lstart/ltuned
+set aguessed = "$&aguess"
+echo "pad capacitance $&cpad F, antenna inductance $&ltuned H"
+alterparam lant = $&ltuned
+alterparam a869 = $aguessed
+reset
+
+* match the 869 MHz pad peak to the 20 MHz one under full carrier
+tran 20p 4u 0 40p
+meas tran peak20 max v(pad20) from=3u to=4u
+meas tran peak869 max v(pad869) from=3u to=4u
+let asource = $aguessed*peak20/peak869
+alterparam a869 = $&asource
+reset
+
+* gap run
+tran 20p 7.2u 0 40p
 wrdata detector.dat v(envsrc) v(env20) v(env869) v(pad20) v(pad869)
 .endc
 .end
