@@ -62,6 +62,14 @@ def crossings(time, value, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def reaches(time, value, level):
+    """Interpolated times at which value first reaches level from below, within 1 uV.
+
+    A supply ramp that ends exactly at the level reaches it without crossing it.
+    """
+    return crossings(time, value, level - 1e-6, rising=True)
+
+
 def sample(time, value, at):
     return float(np.interp(at, time, value))
 
@@ -178,7 +186,7 @@ def startup(time, envelope, clk, data, supply, source, powerdown, supply_start):
     supply_us runs from the supply ramp source passing supply_start, pd_us from the power-down
     source falling through half its swing, each to the first correct CLK rise after it.
     """
-    ramp = crossings(time, source, supply_start, rising=True)
+    ramp = reaches(time, source, supply_start)
     if len(ramp) != 1:
         raise MeasureError(f"the supply source passes {supply_start} V {len(ramp)} times")
     half = 0.5 * np.max(powerdown)
@@ -225,7 +233,7 @@ def settle_time(time, current, begin, end):
 
 def bias_startup(time, currents, source, powerdown, supply_start):
     """Worst settling time of the bias lines after the supply ramp and after PD release."""
-    ramp = crossings(time, source, supply_start, rising=True)
+    ramp = reaches(time, source, supply_start)
     half = 0.5 * np.max(powerdown)
     raised = crossings(time, powerdown, half, rising=True)
     released = crossings(time, powerdown, half, rising=False)

@@ -110,13 +110,13 @@ START_OFFSETS_US = [22.4, 34.9, 47.4, 59.9, 66.15, 78.65, 84.9, 91.15]
 START_BITS = [1, 1, 1, 0, 1, 0, 0]
 
 
-def startup_traces(ready_us, release_ready_us=None, false_rise_us=None, stuck=False):
+def startup_traces(ready_us, release_ready_us=None, false_rise_us=None, stuck=False, supply=VDD):
     """A circuit that gives correct edges 0.5 us after each gap once it is ready."""
-    t14 = 1e-6 + 5e-6 * 1.4 / VDD
+    t14 = 1e-6 + 5e-6 * 1.4 / supply
     tpd = t14 + 95e-6
     trel = tpd + 50e-6
     time = np.arange(0, trel + 96e-6, STEP)
-    source = np.clip((time - 1e-6) / 5e-6, 0, 1) * VDD
+    source = np.clip((time - 1e-6) / 5e-6, 0, 1) * supply
     powerdown = np.where((time >= tpd) & (time < trel), VDD, 0.0)
     starts = []
     edges = []
@@ -140,6 +140,17 @@ def test_startup_ready_early():
     figures = measure.startup(*startup_traces(ready_us=20), 1.4)
     assert figures["supply_us"] == pytest.approx(22.9, abs=0.01)
     assert figures["pd_us"] == pytest.approx(22.9, abs=0.01)
+
+
+def test_startup_ramp_that_ends_at_1v4():
+    figures = measure.startup(*startup_traces(ready_us=20, supply=1.4), 1.4)
+    assert figures["supply_us"] == pytest.approx(22.9, abs=0.01)
+
+
+def test_startup_ramp_that_stops_short_of_1v4_fails():
+    time, *rest, source, powerdown = startup_traces(ready_us=20, supply=1.4)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(time, *rest, source * 0.999, powerdown, 1.4)
 
 
 def test_startup_late_circuit_reads_over_60_us():

@@ -1,0 +1,134 @@
+Design notes
+============
+
+Each note records a failure met while the first circuit was built, with its cause and the
+fix. Figures are from the schematic at tt unless a note says otherwise.
+
+Bias
+----
+
+Start-up kick that did not start the core
+   The kick first injected current into VN, but the core resistor limited it to tens of
+   nanoamperes and the core took 25 us to start. The kick now pulls VP down from the
+   precharged node KICKGATE, so every line briefly carries about 200 nA.
+
+Core current 2.6 times low
+   With the diode branch carrying M times the current of the other branch, the resistor
+   sees n U_T ln(K/M) and not n U_T ln(K M). The ratio is now K = 32 against M = 4.
+
+Slow line outputs
+   Output PMOS devices split into two series segments gave VP a settling time constant of
+   8 to 15 us. Each line now has one W = 1 um, L = 20 um device and the diode has two units.
+
+HOLD released during the kick
+   The ready node charged while the line currents were still ten times high, so HOLD fell
+   right after the kick. Its charger is now gated by KICKGATE and runs from a small copy.
+
+Envelope detector, mux and averager
+-----------------------------------
+
+Envelope of 16 mV at 0.3 V peak
+   In the first cut D2 was a plain lvt diode, whose drop near its 0.5 uA peak current is
+   0.48 V. Its gate now rides on node A through a 150 fF capacitor, held about one threshold
+   above A by a replica fed from VDD, so D2 conducts at the peaks of A with a small drop.
+
+Ripple of 65 to 130 mV
+   A D2 of W = 6 to 12 um let a large reverse current flow while A was low. W = 2 um, twice
+   the replica, fixes it. Without a hold capacitor the ripple was still 63 mV; ripple and
+   fall time trade directly, and 120 fF on ENV balances them (22 mV peak to peak at tt).
+
+Slow envelope after HOLD at strong fields
+   While HOLD was high the replica pinned the D2 gate to the parked ENV, so the gate
+   capacitor charged the wrong way and ENV took 15 to 20 us to settle. A switch now shorts
+   that capacitor in hold, and the gate feed was raised to about 38 nA. ENV reaches 90%
+   within 3 to 4 us at tt.
+
+Supply current of 95 nA
+   An lvt W = 1 um, L = 2 um reference mirrored the same current as L = 1 um, because of the
+   reverse short-channel effect. The PMOS reference is now W = 0.5 um, L = 2 um.
+
+Envelope 7% low at 869 MHz
+   RF coupled onto the gate of D1 and lifted its bias by 14 mV through numerical
+   rectification. A 100 fF capacitor on that node fixes it and improves the cancellation.
+
+Detector match that depends on the tolerance
+   The D2 gate floats on tens of nanoamperes against about 100 uA of displacement current
+   at 869 MHz. At tt and 0.8 V peak the error read 14.6% with the default tolerance, 2.7 to
+   9.5% at reltol = 1e-4 and at most 2.1% at reltol = 1e-5 with 10 ps steps. The detector
+   bench runs at reltol = 1e-4 with 20 ps steps.
+
+Slicer
+------
+
+Output gates stuck at the rails
+   Between gaps the class-AB gates A and B ran into the rails, and each edge cost 1 to 2 us
+   of recovery. Two low-Vt PMOS diodes clamp A and one standard-Vt NMOS diode clamps B near
+   their quiescent levels.
+
+Starved mirror branch
+   With 15 nA bottom sinks under a 20 nA PMOS tail the folded nodes collapsed. The sinks are
+   now 25 nA, which in turn raised the top mirror's share of the offset (sigma from 4.2 to
+   about 8 mV at 0.1 V). That trade is still open.
+
+Clamp tries on A and B
+   A long diode put 70 fF on A; an NMOS follower from VDD did not track and at ff_hot cut the
+   built-in offset to 1 to 9 mV with 23 uA of crossbar current. A low-Vt PMOS follower on B
+   held OUT high, and a two-NMOS stack slowed the delay by half. The clamps above replaced
+   them.
+
+Built-in offset lost at ff_hot
+   A class-AB PMOS of L = 0.35 to 0.5 um had only 0.08 to 0.16 V of source-gate drop at
+   ff_hot, so A could not turn the output off. L is now 1 um. A half-width PMOS reference
+   diode against full-width copies made the tail ratio corner-dependent and also cost the
+   offset at ff_hot; the diode now uses the same unit as its copies.
+
+False CLK pulse after HOLD falls
+   The PMOS-side bias lines settle after IB, so OUT gives one false high pulse 9 to 15 us
+   after HOLD falls at tt (4.5 us wide). The channel start-up bench shows it at 7.3 us after
+   the ramp and 1.5 us after PD release. It comes before the first gap, so it does not move
+   the start-up figures, but it is still open.
+
+Integrator and discriminator
+----------------------------
+
+Short reset pulse
+   An 8 ns one-shot left RAMP 0.16 V above ground after a reset from 1.5 V. A longer NMOS
+   and a 5 um by 5 um MIM load give about 25 ns.
+
+Decision time that depended on the symbol history
+   Cross-coupled comparator loads (0.7 and 0.84 of the diodes) latched deeply, and three
+   successive ramps decided at 7.1, 10.0 and 11.4 us. The loads are now plain diodes with a
+   small capacitive feedback from the output inverter.
+
+Steeper first ramp after an idle RAMP
+   The mirror gate was disturbed when RAMP was reset from VDD, and the first ramp was 15%
+   steeper. A cascode with its gate on VSS and a two-diode clamp near 1 V fix it.
+
+Nonlinear capacitance on RAMP
+   A W = 8 um, L = 8 um comparator pair added about 0.3 pF of gate capacitance to RAMP.
+   The pair is now W = 4 um, L = 4 um.
+
+DATA buffer leakage
+   A standard-Vt short-channel PMOS in the DATA buffer leaked 74 nA at ff_hot with DATA low.
+   It is now a high-Vt device.
+
+Broken model bins at ss
+   The pfet_01v8_hvt bin at W = 0.42 um, L = 0.5 um has negative Dsub and Pclm and leaks
+   2.6 nA when off at ss; the pfet_01v8 bin at W = 0.42 um, L = 20 um has a negative Pclm.
+   The sign-off runs set ``ng_nomodcheck``, which hides the warning. Together they gave
+   21 nA of power-down current at ss_cold, so every such device is drawn 0.55 um wide.
+
+Benches
+-------
+
+Ringing sense currents in the bias bench
+   Trapezoidal steps made the current through each line's sense source alternate between
+   0.8 and 20.6 nA from one time point to the next, although its mean was right, and every
+   line read as unsettled. The bias bench integrates with Gear steps.
+
+Detector pad peak 40% low
+   A lumped antenna tuned for a guessed 0.25 pF detector left the 869 MHz pad at 0.18 V
+   against 0.30 V at 20 MHz. The detector bench now derives the pad capacitance from an AC
+   run at the operating point (0.82 pF with the 0.8 pF stand-in), resonates the antenna with
+   it, and scales the source once from a short run at full carrier so that both pads reach
+   the same peak.
