@@ -1,0 +1,146 @@
+* Rail-to-rail envelope slicer
+.subckt slicer INP INN OUT IB HOLD VDD VSS
+
+* Invert HOLD for the pull-up switches
+XMH1 holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate, low leakage
+XMH2 holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate, low leakage
+
+* Terminate IB and copy it
+* Mirror units are short to charge the IB and PB lines quickly after HOLD falls.
+* Their matching only sets bias currents.
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long reference diode, the sinks copy it
+XMB1 tailn IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; N tail unit, 10 nA, short for a quick IB line
+XMB2 tailn IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; N tail unit, 10 nA
+XMB3 pb IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feeds 10 nA to the PMOS reference
+XMB4 vgp IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sinks 10 nA from the VGP stack
+XMB5 vcp IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sinks 8 nA from the VCP diode
+XMB6 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; PMOS reference diode, same unit as its copies
+XMB7 tailp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; P tail unit, 10 nA
+XMB8 tailp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; P tail unit, 10 nA
+XMB9 vgn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feeds 10 nA to the VGN stack
+XMB10 vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feeds 10 nA to the VCN diode
+
+* Bias the cascodes
+XMB11 vcn vcn vcnm VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; upper half of a narrow diode, so the sinks keep 0.1 V
+XMB17 vcnm vcn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lower half, the kit has no low-VT bin beyond L=20
+XMB12 vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow and long, so the top mirror keeps 0.15 V
+
+* Bias the floating class-AB control
+XMB13 gpm gpm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the output PMOS
+XMB14 vgp vgp gpm VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the floating PMOS
+XMB15 gnm gnm VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the output NMOS
+XMB16 vgn vgn gnm VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the floating NMOS
+
+* Build the NMOS pair, INP side wider by 5:2
+* The width ratio sets DeltaV = n VT ln(K) in weak inversion, with INP
+* stronger, so OUT stays low with INP equal to INN.
+XMN1 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN2 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN3 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN4 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN5 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN6 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN7 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+
+* Build the PMOS pair, INN side wider by 2:1
+* The PMOS slope factor is larger, so a smaller ratio gives the same DeltaV.
+XMP1 blf INP tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit, sized for 11 mV um
+XMP2 blf INP tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
+XMP3 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
+XMP4 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
+XMP5 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
+XMP6 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
+
+* Fold into the top mirror
+XMS1 tlf ml VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; large, its mismatch dominates at low common mode
+XMS2 trf ml VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; large, its mismatch dominates at low common mode
+XMS3 ml vcp tlf VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, small drain load
+XMS4 a vcp trf VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, small drain load on A
+
+* Copy the floating control into the mirror branch
+XMS5 bl vgp ml VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the floating PMOS
+XMS6 ml vgn bl VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the floating NMOS
+
+* Fold into the bottom sinks
+XMS7 bl vcn blf VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, small drain load
+XMS8 b vcn brf VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, small drain load on B
+XMS9 blf IB VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 25 nA, above the P tail so the mirror never starves
+XMS10 brf IB VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 25 nA, above the P tail so the mirror never starves
+
+* Set the output current by the floating pair
+XMA1 b vgp a VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, light load on A
+XMA2 a vgn b VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, light load on B
+
+* Clamp A and B near their quiescent levels
+* Both gates would otherwise reach a rail between gaps, and the swing back
+* costs about 1 us.
+XMC1 cm cm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; output PMOS copy, two VSG below VDD track the PMOS corner
+XMC3 a a cm VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; output PMOS copy, light gate load on A
+XMC2 b b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT, conducts once B is 0.15 V above the low-VT output
+
+* Drive OAB
+XMO1 oab a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, L=1 keeps the VT off the ff_hot floor
+XMO2 oab b VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, light load on B
+
+* Kick A on a rising OAB and B on a falling OAB
+* This is positive feedback through 2.6 fF. It holds no charge at DC,
+* so it adds no static hysteresis.
+XMR1 xl oab VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for a low threshold against the 2 nA load
+XMR2 xl pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 nA load
+XMR3 xh oab VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for a high threshold against the 2 nA load
+XMR4 xh IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 nA load
+XCK1 xl a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; smallest plate
+XCK2 xh b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; smallest plate
+
+* Buffer the clock
+XMD1 x oab VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on OAB
+XMD2 x oab VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small load on OAB
+XMD3 OUT x VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 60 fF within 1.5 ns
+XMD4 OUT x pu VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives 60 fF within 1.5 ns
+XMD5 pu HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the pull-up while HOLD is high
+
+* Park every gate net while HOLD is high
+XMK1 OUT HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, the pull-up is already open
+XMK2 oab HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK3 b HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK4 vgn HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK5 vcn HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK6 a holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK7 ml holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK8 pb holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK9 vcp holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK10 vgp holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK11 xl holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+
+* Add wire loads
+Cw_inp INP VSS 3f
+Cw_inn INN VSS 3f
+Cw_out OUT VSS 5f
+Cw_ib IB VSS 3f
+Cw_hold HOLD VSS 2f
+Cw_holdb holdb VSS 2f
+Cw_pb pb VSS 2f
+Cw_vcn vcn VSS 1f
+Cw_vcnm vcnm VSS 1f
+Cw_vcp vcp VSS 1f
+Cw_gpm gpm VSS 1f
+Cw_gnm gnm VSS 1f
+Cw_vgp vgp VSS 2f
+Cw_vgn vgn VSS 2f
+Cw_tailn tailn VSS 1f
+Cw_tailp tailp VSS 1f
+Cw_tlf tlf VSS 1f
+Cw_trf trf VSS 1f
+Cw_blf blf VSS 1f
+Cw_brf brf VSS 1f
+Cw_ml ml VSS 1f
+Cw_bl bl VSS 1f
+Cw_a a VSS 1f
+Cw_b b VSS 1f
+Cw_oab oab VSS 1f
+Cw_x x VSS 1f
+Cw_xl xl VSS 1f
+Cw_cm cm VSS 1f
+Cw_xh xh VSS 1f
+Cw_pu pu VSS 1f
+.ends slicer
