@@ -112,6 +112,30 @@ DATA buffer leakage
    A standard-Vt short-channel PMOS in the DATA buffer leaked 74 nA at ff_hot with DATA low.
    It is now a high-Vt device.
 
+DATA stuck low for 95 us after the supply ramp
+   The channel start-up bench gave its first correct edge at 79 us (tt, 0.3 V peak)
+   because DATA stayed low through the whole phase after the ramp, although CLK was right.
+   The PMOS mirror gates of the integrator and discriminator were held at VDD by HOLD and
+   had to come down about 0.95 V on 10 nA and 2.5 nA branches, which takes over 100 us.
+   The pull-up now acts for only about 0.3 us after HOLD rises, and a sink of seven times
+   the mirror current, drawn from IB and on only while HOLD is high, pulls both gates below
+   their operating points during the bias kick. Both then settle from above at similar
+   rates, so I_t/I_r is right from the first ramps. The first correct edge now comes at
+   23.3 us.
+
+Power-down current without the pull-up
+   With the HOLD pull-up removed entirely, the mirror gate stayed near its operating point
+   in power-down and the discriminator drew 9 to 23 nA, decaying slowly. The brief pull-up
+   above keeps it off.
+
+HOLD released before the lines settled
+   The bias ready delay tripped about 0.5 us after the kick, while its copy of the line
+   current was still many times too large, and HOLD fell 1.4 us after the ramp. A second
+   delay (an 8 um by 8 um MIM with its own trigger) now starts when the first one trips.
+   A 10 um by 10 um plate held HOLD for 18.4 us at ss_cold, and a 6 um by 6 um plate made
+   the first decisions at ff_hot wrong, so 8 um by 8 um was kept. HOLD now falls 3.9 us
+   after the ramp passes 1.4 V at tt, 13.9 us at ss_cold and 1.7 us at ff_hot.
+
 Broken model bins at ss
    The pfet_01v8_hvt bin at W = 0.42 um, L = 0.5 um has negative Dsub and Pclm and leaks
    2.6 nA when off at ss; the pfet_01v8 bin at W = 0.42 um, L = 20 um has a negative Pclm.
@@ -125,6 +149,11 @@ Ringing sense currents in the bias bench
    Trapezoidal steps made the current through each line's sense source alternate between
    0.8 and 20.6 nA from one time point to the next, although its mean was right, and every
    line read as unsettled. The bias bench integrates with Gear steps.
+
+Start-up figure that could not be taken at ss_cold
+   At ss_cold the supply ramp ends exactly at 1.4 V, so it never crosses 1.4 V and the
+   measurement stopped. The start is now the time the ramp source first reaches 1.4 V
+   within 1 uV; a ramp that stops short of it still fails.
 
 Detector pad peak 40% low
    A lumped antenna tuned for a guessed 0.25 pF detector left the 869 MHz pad at 0.18 V
