@@ -4,16 +4,18 @@
 vsrc VDD 0 {vdd}
 vpd PD 0 0
 
-* one gap after the envelope has settled
-.param tgap = 5u
+* one gap after the bias lines and the envelope have settled
+.param tgap = 9u
 benv envsrc 0 v = 1 - gap(time - tgap)
 
+* one bias for both detectors, whose HOLD inputs are tied low so they run once IB is up
+xbias PD HOLD ib20 ib869 nc_int nc_dsc VDD 0 bias
+
 * 20 MHz reference through the source resistance
-xbias20 PD hold20 ib20 nc20a nc20b nc20c VDD 0 bias
 brf20 src20 0 v = {vpk}*v(envsrc)*sin(2*pi*20e6*time)
 rant20 src20 pad20 25
 cpad20 pad20 0 0.8p
-xenv20 pad20 env20 ib20 hold20 VDD 0 envdet
+xenv20 pad20 env20 ib20 0 VDD 0 envdet
 
 * 869 MHz through the lumped antenna
 * lant and a869 start from a pad guess and are tuned below
@@ -23,13 +25,15 @@ xenv20 pad20 env20 ib20 hold20 VDD 0 envdet
 .csparam omega = {w869}
 .csparam lstart = {lant}
 .csparam astart = {a869}
-xbias869 PD hold869 ib869 nc869a nc869b nc869c VDD 0 bias
 brf869 src869 0 v = {a869}*v(envsrc)*sin(2*pi*869e6*time)
 vac869 src869 drive869 dc 0 ac 1
 rant869 drive869 ant869 25
 lant ant869 pad869 {lant}
 cpad869 pad869 0 0.8p
-xenv869 pad869 env869 ib869 hold869 VDD 0 envdet
+xenv869 pad869 env869 ib869 0 VDD 0 envdet
+
+* tight tolerance, because the D2 gate floats on tens of nA against 100 uA of displacement current
+.options reltol=1e-4
 
 .save v(envsrc) v(env20) v(env869) v(pad20) v(pad869) v(ant869)
 .control
@@ -49,15 +53,15 @@ alterparam a869 = $aguessed
 reset
 
 * match the 869 MHz pad peak to the 20 MHz one under full carrier
-tran 20p 4u 0 40p
-meas tran peak20 max v(pad20) from=3u to=4u
-meas tran peak869 max v(pad869) from=3u to=4u
+tran 20p 3u 0 20p
+meas tran peak20 max v(pad20) from=2.5u to=3u
+meas tran peak869 max v(pad869) from=2.5u to=3u
 let asource = $aguessed*peak20/peak869
 alterparam a869 = $&asource
 reset
 
 * gap run
-tran 20p 7.2u 0 40p
+tran 20p 11.2u 0 20p
 wrdata detector.dat v(envsrc) v(env20) v(env869) v(pad20) v(pad869)
 .endc
 .end
