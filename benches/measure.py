@@ -16,6 +16,7 @@ EDGE_WINDOW_US = 1.0
 ENVELOPE_PERIOD_US = 0.05
 BIAS_FLOOR_A = 2e-9
 SETTLE_SPAN_US = 2.0
+PHASE_GUARD_US = 0.1
 TRIM_CODES = 8
 TRIM_TARGET_US = 9.0
 TRIM_CODE_FILE = "benches/trim_code.inc"
@@ -241,7 +242,7 @@ def bias_startup(time, currents, source, powerdown, supply_start):
         raise MeasureError("the bias stimulus needs one ramp, then one PD pulse")
     worst = 0.0
     for current in currents:
-        for begin, end in ((ramp[0], raised[0]), (released[0], time[-1])):
+        for begin, end in ((ramp[0], raised[0] - PHASE_GUARD_US * 1e-6), (released[0], time[-1])):
             settled = settle_time(time, current, begin, end)
             if settled is None:
                 return NO_EDGE

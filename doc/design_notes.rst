@@ -83,10 +83,31 @@ Built-in offset lost at ff_hot
    offset at ff_hot; the diode now uses the same unit as its copies.
 
 False CLK pulse after HOLD falls
-   The PMOS-side bias lines settle after IB, so OUT gives one false high pulse 9 to 15 us
-   after HOLD falls at tt (4.5 us wide). The channel start-up bench shows it at 7.3 us after
-   the ramp and 1.5 us after PD release. It comes before the first gap, so it does not move
-   the start-up figures, but it is still open.
+   The PMOS-side bias lines settle after IB, so OUT gave one false high pulse after HOLD
+   fell (4.5 us wide at tt); the channel start-up bench showed it 7.3 us after the ramp and
+   1.5 us after PD release. A copy of the PMOS bias current now charges a 90 fF node that
+   trips a snapping inverter, and until it trips A is held high and OAB low. The ready time
+   tracks the bias lines: 3.1 us after HOLD falls at tt, 9.5 us at ss_cold, 1.0 us at
+   ff_hot. It draws no static current, and the node is emptied while HOLD is high.
+
+Offset dominated by the top mirror
+   A sensitivity run showed that the low-Vt top mirror, which also carries the sink current,
+   was the largest offset source (sigma 7.65 mV at 0.1 V). It is now a standard-Vt PMOS of
+   W = 0.55 um, L = 14 um; L = 20 um matched better but was 35% slower, L = 10 um matched
+   worse. The PMOS INN side is now 11 units of W = 4 um, L = 4 um, whose gate area sits on
+   REF where it costs no speed, and the NMOS ratio is 6:2. Sigma is now about 5 mV at tt.
+
+Built-in offset lost with long NMOS units
+   Longer low-Vt NMOS units on the INN side dropped the built-in offset at high common mode
+   from 27 to 13 mV, because a long low-Vt NMOS carries more than half the current of a
+   short one. The INN side stays short and one INP unit was added instead. A stacked L = 40
+   um mirror also lost the offset at high common mode, for lack of headroom.
+
+Leaky parking switches at ff_hot
+   Low-Vt switches on the nanoampere nodes leaked enough at ff_hot to dominate the offset
+   (sigma 178 mV at 0.1 V, one sample with no edge). They are now high-Vt PMOS or
+   standard-Vt NMOS. The sigma at ff_hot and 0.1 V is still 11.8 mV, because the bottom
+   cascodes run near triode there.
 
 Integrator and discriminator
 ----------------------------

@@ -206,6 +206,13 @@ def test_bias_worst_line_in_both_orders(taus):
     assert measure.bias_startup(time, currents, source, powerdown, 1.4) == pytest.approx(3 * np.log(10), abs=0.05)
 
 
+def test_bias_spike_at_the_power_down_edge_is_not_the_final_value():
+    time, currents, source, powerdown = bias_traces([2e-6], [10e-9])
+    edge = measure.crossings(time, powerdown, 0.75, rising=True)[0]
+    currents[0][(time >= edge - 5e-9) & (time < edge + 50e-9)] = -800e-9
+    assert measure.bias_startup(time, currents, source, powerdown, 1.4) == pytest.approx(2 * np.log(10), abs=0.05)
+
+
 def test_bias_stuck_at_zero():
     time, currents, source, powerdown = bias_traces([2e-6, 2e-6], [10e-9, 0.0])
     assert measure.bias_startup(time, currents, source, powerdown, 1.4) == measure.NO_EDGE
