@@ -31,7 +31,7 @@ XMB14 vgp vgp gpm VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218
 XMB15 gnm gnm VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the output NMOS
 XMB16 vgn vgn gnm VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the floating NMOS
 
-* Build the NMOS pair, INP side wider by 5:2
+* Build the NMOS pair, INP side wider by 3:1
 * The width ratio sets DeltaV = n VT ln(K) in weak inversion, with INP
 * stronger, so OUT stays low with INP equal to INN.
 XMN1 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
@@ -39,21 +39,34 @@ XMN2 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.
 XMN3 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 XMN4 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 XMN5 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN6 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN6 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 XMN7 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN8 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 
-* Build the PMOS pair, INN side wider by 2:1
-* The PMOS slope factor is larger, so a smaller ratio gives the same DeltaV.
-XMP1 blf INP tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit, sized for 11 mV um
+* Build the PMOS pair, INN side about 2.5 times stronger
+* The INN units are twice as long, which halves their share of the offset.
+* Their gate area sits on REF, which is a large capacitance anyway.
+XMP1 blf INP tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit, sized for 11 mV um and the INP load
 XMP2 blf INP tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
-XMP3 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
-XMP4 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
-XMP5 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
-XMP6 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
+XMP3 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP4 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP5 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP6 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP7 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP8 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP9 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP10 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP11 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP12 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP13 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
 
 * Fold into the top mirror
-XMS1 tlf ml VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; large, its mismatch dominates at low common mode
-XMS2 trf ml VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; large, its mismatch dominates at low common mode
+* The mirror carries the sink current too, so a millivolt of its mismatch
+* moves the trip point by more than a millivolt. Standard VT in moderate
+* inversion keeps that share small. A longer mirror matches better but
+* slows ML and costs delay.
+XMS1 tlf ml VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=14 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; narrow and long for low gm per current, the 0.42 um bin fails at ss
+XMS2 trf ml VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=14 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; same as XMS1
 XMS3 ml vcp tlf VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, small drain load
 XMS4 a vcp trf VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, small drain load on A
 
@@ -100,17 +113,34 @@ XMD4 OUT x pu VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58
 XMD5 pu HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the pull-up while HOLD is high
 
 * Park every gate net while HOLD is high
+* The switches on the nA nodes are high or standard VT, because low-VT
+* switches leak enough at ff_hot for their mismatch to move the trip point.
 XMK1 OUT HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, the pull-up is already open
 XMK2 oab HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK3 b HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK4 vgn HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK5 vcn HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK6 a holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK7 ml holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK8 pb holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK9 vcp holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK10 vgp holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
-XMK11 xl holdb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
+XMK3 b HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
+XMK4 vgn HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
+XMK5 vcn HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
+XMK6 a holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT, a low-VT switch leaks nA at ff_hot
+XMK7 ml holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT, a low-VT switch leaks nA at ff_hot
+XMK8 pb holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
+XMK9 vcp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
+XMK10 vgp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
+XMK11 xl holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
+
+* Delay the release until the slicer bias is up
+* The PB copies start only once PB has come down from its parked level, and
+* the cascode and class-AB lines follow within about 2 us. Until RDY trips,
+* A is held high and OAB low, so no false clock leaves the cell.
+XMY1 rdy pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; PB unit, 10 nA into the ready capacitor
+XCY rdy VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; about 90 fF, a few microseconds at 10 nA
+XMY2 rdy HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; empties RDY while HOLD is high
+XMY3 wait rdy VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the trip point sits low
+XMY4 wait rdy VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMY5 rdy wait VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; positive feedback snaps RDY high
+XMY6 waitb wait VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMY7 waitb wait VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMW1 oab wait VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
+XMW2 a waitb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
 
 * Add wire loads
 Cw_inp INP VSS 3f
@@ -143,4 +173,7 @@ Cw_xl xl VSS 1f
 Cw_cm cm VSS 1f
 Cw_xh xh VSS 1f
 Cw_pu pu VSS 1f
+Cw_rdy rdy VSS 1f
+Cw_wait wait VSS 1f
+Cw_waitb waitb VSS 1f
 .ends slicer
