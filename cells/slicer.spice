@@ -3,7 +3,7 @@
 
 * Invert HOLD for the pull-up switches
 XMH1 holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate, low leakage
-XMH2 holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate, low leakage
+XMH2 holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate, low leakage, L=0.6 because the L=0.5 bin fails its checks at ss
 
 * Terminate IB and copy it
 * Mirror units are short to charge the IB and PB lines quickly after HOLD falls.
@@ -120,12 +120,12 @@ XMK2 oab HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.12
 XMK3 b HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
 XMK4 vgn HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
 XMK5 vcn HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
-XMK6 a holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT, a low-VT switch leaks nA at ff_hot
-XMK7 ml holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT, a low-VT switch leaks nA at ff_hot
-XMK8 pb holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
-XMK9 vcp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
-XMK10 vgp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
-XMK11 xl holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
+XMK6 a holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT, a low-VT switch leaks nA at ff_hot, L=0.6 because the L=0.5 bin fails its checks at ss
+XMK7 ml holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT, a low-VT switch leaks nA at ff_hot, L=0.6 because the L=0.5 bin fails its checks at ss
+XMK8 pb holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
+XMK9 vcp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
+XMK10 vgp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
+XMK11 xl holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
 
 * Delay the release until the slicer bias is up
 * The PB copies start only once PB has come down from its parked level, and
@@ -137,10 +137,10 @@ XMY2 rdy HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 p
 XMY3 wait rdy VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the trip point sits low
 XMY4 wait rdy VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
 XMY5 rdy wait VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; positive feedback snaps RDY high
-XMY6 waitb wait VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMY6 waitb wait VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length, L=0.6 because the L=0.5 bin fails its checks at ss
 XMY7 waitb wait VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
 XMW1 oab wait VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
-XMW2 a waitb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage
+XMW2 a waitb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
 
 * Add wire loads
 Cw_inp INP VSS 3f
