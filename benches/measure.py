@@ -108,15 +108,21 @@ def data_at(time, data, rises, index, threshold):
     return int(sample(time, data, 0.5 * (start + stop)) > threshold)
 
 
-def decode(time, envelope, clk, data, supply):
-    """Errors (wrong DATA, missing or extra CLK rises) and the worst gap-to-edge delay."""
+def gap_edges(time, envelope, clk, supply, window_us):
+    """Logic threshold, gap starts, symbol bits, CLK rises, and the rises in each gap's window."""
     threshold = 0.5 * supply[-1]
     starts = gap_starts(time, envelope)
     if len(starts) < 2:
         raise MeasureError("the stimulus has fewer than two gaps")
     bits = symbol_bits(starts)
     rises = crossings(time, clk, threshold, rising=True)
-    matched, extra = match_rises(starts, rises, GAP_US * 1e-6)
+    matched, extra = match_rises(starts, rises, window_us * 1e-6)
+    return threshold, starts, bits, rises, matched, extra
+
+
+def decode(time, envelope, clk, data, supply):
+    """Errors (wrong DATA, missing or extra CLK rises) and the worst gap-to-edge delay."""
+    threshold, starts, bits, rises, matched, extra = gap_edges(time, envelope, clk, supply, GAP_US)
     errors = len(extra)
     delays = []
     for index, group in enumerate(matched):
@@ -135,11 +141,7 @@ def decode(time, envelope, clk, data, supply):
 
 def symbols(time, envelope, clk, data, supply):
     """One line a gap: its start, the CLK rise, DATA after it and the symbol that just ended."""
-    threshold = 0.5 * supply[-1]
-    starts = gap_starts(time, envelope)
-    bits = symbol_bits(starts)
-    rises = crossings(time, clk, threshold, rising=True)
-    matched, _ = match_rises(starts, rises, GAP_US * 1e-6)
+    threshold, starts, bits, rises, matched, _ = gap_edges(time, envelope, clk, supply, GAP_US)
     lines = [f"{'gap_us':>9} {'clk_us':>9} {'delay_us':>8} {'DATA':>4} {'sent':>4}"]
     for index, group in enumerate(matched):
         sent = "-" if index == 0 else "SL"[bits[index - 1]]
@@ -159,15 +161,9 @@ def first_correct_edge(time, envelope, clk, data, supply, begin, end):
     From that rise on, every gap gives exactly one rise within the edge window, no other rise
     comes, and DATA is right from the next edge on.
     """
-    threshold = 0.5 * supply[-1]
     keep = (time >= begin) & (time < end)
-    time, envelope, clk, data = time[keep], envelope[keep], clk[keep], data[keep]
-    starts = gap_starts(time, envelope)
-    if len(starts) < 2:
-        raise MeasureError("the start-up stimulus has fewer than two gaps in its phase")
-    bits = symbol_bits(starts)
-    rises = crossings(time, clk, threshold, rising=True)
-    matched, _ = match_rises(starts, rises, EDGE_WINDOW_US * 1e-6)
+    time, envelope, clk, data, supply = time[keep], envelope[keep], clk[keep], data[keep], supply[keep]
+    threshold, starts, bits, rises, matched, _ = gap_edges(time, envelope, clk, supply, EDGE_WINDOW_US)
     for first, group in enumerate(matched):
         if len(group) != 1:
             continue

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note records a failure met while the first circuit was built, with its cause and the
-fix. Figures are from the schematic at tt unless a note says otherwise.
+fix. Figures are from the schematic at tt unless a note says otherwise. They come from
+block design runs (decks run while a block was designed, not kept in the repository),
+except where a note names a bench of the project.
 
 Bias
 ----

@@ -17,7 +17,33 @@ RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buff
 
 ## Results
 
-RESULTS_TABLE
+sukra-demod is a first cut: every block is a transistor schematic, and nothing is drawn yet.
+The figures below come from the whole `signoff run signoff/demod.toml` that `.ci/run` made on
+2026-12-22 on the cells and benches of this revision (19 minutes on 8 cores). Every figure
+is from the schematic, with estimated wire loads; none is from an extracted layout.
+
+| figure | limit | value | where | met |
+|---|---|---|---|---|
+| decoding errors at typical, 0.3 to 0.8 V peak (`decode_tt`) | 0 | 0 | tt, all four amplitudes | yes |
+| decoding errors, 0.3 to 0.8 V peak (`decode`) | 0 extracted | 0 | every corner and amplitude | schematic only, core not drawn |
+| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.84 / 0.88 / 0.71 us | tt / ss_cold / ff_hot | yes |
+| first correct edge after the supply ramp (`startup_supply`) | 60 us | 23.3 / 48.3 / 23.0 us | tt / ss_cold / ff_hot, worst amplitude | yes |
+| first correct edge after PD release (`startup_pd`) | 60 us | 35.7 / 48.4 / 23.0 us | tt / ss_cold / ff_hot, worst amplitude | yes |
+| slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 5.04 mV (mean 33.7 mV) | tt, 30 samples | yes |
+| slicer offset sigma at VDD - 0.1 V (`offset_high_cm`) | 8 mV | 5.44 mV (mean 30.7 mV) | tt, 30 samples | yes |
+| active current (`active_current`) | 0.8 uA | 0.388 / 0.406 uA | tt, 0.3 / 0.8 V peak | yes |
+| power-down current (`pd_current`) | 20 nA | 3.77 nA | ff_hot | yes |
+| bias start-up (`bias_startup`) | 20 us | 8.35 / 36.99 / 7.81 us | tt / ss_cold / ff_hot | no, open |
+| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.96 / 17.7 / 3.39% | tt / ss_cold / ff_hot, worst amplitude | no, open |
+| decision time at the committed code 3 (`trim_decision`) | 9.0 to 9.8 us | 9.10 us | tt | yes |
+| model delay against the transistors (`model_delay`) | 15% | not built | | open |
+| test-mode logic bench, reset test and flow | | not built | | open |
+| 0.2 V peak decoded (`decode_0v2`, stretch) | 0 | 0 | every corner | yes |
+
+The decision time over the eight trim codes at tt is 8.40, 8.64, 8.88, 9.10, 9.42, 9.66, 9.90
+and 10.16 us, so code 3 is the shortest at or above 9.0 us. The envelope at 0.3 V peak is
+0.317 V at tt, 0.344 V at ss_cold and 0.299 V at ff_hot (`detector`, `env_high_v`). Rows that
+are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
