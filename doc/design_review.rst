@@ -93,7 +93,7 @@ First review of the plan
      - CI time estimated at 15 to 36 minutes.
      - minor
      - The 869 MHz run is kept near 11 us; faults are aimed at short benches.
-     - CI time is printed at the end of every CI run. Run: the whole CI took 19 minutes on 8 cores (the CI run of 2026-12-22 named in the README).
+     - CI time is printed at the end of every CI run. Run: the whole CI took 20 minutes on 8 cores (the CI run of 2026-12-22 named in the README).
    * - m2
      - The power-down figure would include the bench's own gates.
      - minor

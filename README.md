@@ -19,7 +19,7 @@ RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buff
 
 sukra-demod is a first cut: every block is a transistor schematic, and nothing is drawn yet.
 The figures below come from the whole `signoff run signoff/demod.toml` that `.ci/run` made on
-2026-12-22 on the cells and benches of this revision (19 minutes on 8 cores). Every figure
+2026-12-22 on the cells and benches of this revision (20 minutes on 8 cores). Every figure
 is from the schematic, with estimated wire loads; none is from an extracted layout.
 
 | figure | limit | value | where | met |
