@@ -344,12 +344,11 @@ def trim(times, code):
 
 def run(bench, folder):
     path = os.path.join(folder, f"{bench}.dat")
-    if bench == "symbols":
-        time, envelope, clk, data, supply = load(os.path.join(folder, "decode.dat"), "v(envsrc)", "v(clk)", "v(data)", "v(vb)")
-        print("\n".join(symbols(time, envelope, clk, data, supply)))
-        figures = decode(time, envelope, clk, data, supply)
-    elif bench == "decode":
+    if bench in ("decode", "symbols"):
+        path = os.path.join(folder, "decode.dat")
         time, envelope, clk, data, supply = load(path, "v(envsrc)", "v(clk)", "v(data)", "v(vb)")
+        if bench == "symbols":
+            print("\n".join(symbols(time, envelope, clk, data, supply)))
         figures = decode(time, envelope, clk, data, supply)
     elif bench == "startup":
         time, envelope, clk, data, supply, source, powerdown, current = load(
