@@ -5,9 +5,10 @@ BENCH ?= decode
 CORNER ?= tt
 VPK ?= 0.3
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 
-.PHONY: all setup demo sim unit test signoff pending clean
+.PHONY: all setup demo sim layout unit test signoff pending clean
 
 all: test
 
@@ -23,6 +24,10 @@ demo: setup
 # One bench at one corner while designing
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Draw the core cells into build/layout, with their pictures in doc/
+layout:
+	$(LAYOUT_PYTHON) layout/draw.py
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
