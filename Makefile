@@ -5,7 +5,6 @@ BENCH ?= decode
 CORNER ?= tt
 VPK ?= 0.3
 PYTHON ?= python3
-LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 
 .PHONY: all setup demo sim layout unit test signoff pending clean
@@ -26,14 +25,14 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Draw the core cells into build/layout, with their pictures in doc/
-layout:
-	$(LAYOUT_PYTHON) layout/draw.py
+layout: setup
+	$(PYTHON) layout/draw.py
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole, then the open items
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
