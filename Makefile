@@ -7,7 +7,7 @@ VPK ?= 0.3
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup demo sim unit test signoff pending clean
+.PHONY: all setup demo sim sweeps unit test signoff pending clean
 
 all: test
 
@@ -23,6 +23,11 @@ demo: setup
 # One bench at one corner while designing
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Plan-review sweeps at the slow corner, outside CI
+sweeps: setup
+	$(SIGNOFF) sim $(CONFIG) sweep_slicer_cm --corner ss_cold -j 2
+	$(SIGNOFF) sim $(CONFIG) sweep_mux_ron --corner ss_cold -j 2
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

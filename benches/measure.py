@@ -20,6 +20,9 @@ PHASE_GUARD_US = 0.1
 TRIM_CODES = 8
 TRIM_TARGET_US = 9.0
 TRIM_CODE_FILE = "benches/trim_code.inc"
+MODULATED_SKIP = 4
+MODULATED_SYMBOLS = 8
+STARTUP_CHARGE_US = 60.0
 
 
 class MeasureError(Exception):
@@ -342,6 +345,85 @@ def trim(times, code):
     return figures
 
 
+def supply_charge(time, current, source, supply_start, span_us):
+    """Charge in nC drawn from the start of the run to span_us after the supply source reaches supply_start."""
+    ramp = reaches(time, source, supply_start)
+    if len(ramp) != 1:
+        raise MeasureError(f"the supply source passes {supply_start} V {len(ramp)} times")
+    end = ramp[0] + span_us * 1e-6
+    if end > time[-1]:
+        raise MeasureError(f"the run ends before {span_us} us after the ramp")
+    return mean(time, current, time[0], end) * (end - time[0]) * 1e9
+
+
+def modulated_current(time, envelope, clk, supply, current):
+    """Average supply current in uA over settled short symbols, and the symbols averaged.
+
+    The window runs from the start of gap MODULATED_SKIP to the start of the gap
+    MODULATED_SYMBOLS later. Unless every gap in it gives exactly one CLK rise within the edge
+    window and no other rise comes, the current reads 999, because a slicer that stopped
+    switching would draw less.
+    """
+    _, starts, bits, rises, matched, _ = gap_edges(time, envelope, clk, supply, EDGE_WINDOW_US)
+    last = MODULATED_SKIP + MODULATED_SYMBOLS
+    if len(starts) <= last:
+        raise MeasureError(f"the stimulus has {len(starts)} gaps, {last + 1} are needed")
+    if any(bits[:last]):
+        raise MeasureError("the averaged symbols must all be short")
+    begin, end = starts[MODULATED_SKIP], starts[last]
+    inside = rises[(rises >= begin) & (rises < end)]
+    edges_right = all(len(matched[index]) == 1 for index in range(MODULATED_SKIP, last))
+    if not edges_right or len(inside) != MODULATED_SYMBOLS:
+        return {"modulated_ua": NO_EDGE, "modulated_symbols": MODULATED_SYMBOLS}
+    return {"modulated_ua": mean(time, current, begin, end) * 1e6, "modulated_symbols": MODULATED_SYMBOLS}
+
+
+def slicer_sweep(time, inp, inn, out, supply):
+    """Slicer delay at each common mode of the sweep, in us.
+
+    Each time INP passes below INN the delay runs to the next OUT rise, and each time it
+    passes back above INN to the next OUT fall; an edge that does not come before INP
+    crosses again reads 999. Figures are named by the INN level in mV.
+    """
+    threshold = 0.5 * supply[-1]
+    difference = inp - inn
+    downs = crossings(time, difference, 0.0, rising=False)
+    ups = crossings(time, difference, 0.0, rising=True)
+    if len(downs) == 0 or len(downs) != len(ups) or np.any(ups < downs):
+        raise MeasureError(f"the sweep has {len(downs)} steps below INN and {len(ups)} back")
+    out_rises = crossings(time, out, threshold, rising=True)
+    out_falls = crossings(time, out, threshold, rising=False)
+    following = np.append(downs[1:], time[-1] + 1.0)
+    figures = {}
+    gap_delays, release_delays = [], []
+    for down, up, after in zip(downs, ups, following):
+        rise = out_rises[(out_rises >= down) & (out_rises < up)]
+        fall = out_falls[(out_falls >= up) & (out_falls < after)]
+        gap_delay = (rise[0] - down) * 1e6 if len(rise) else NO_EDGE
+        release_delay = (fall[0] - up) * 1e6 if len(fall) else NO_EDGE
+        level = round(1e3 * sample(time, inn, down))
+        figures[f"delay_us_at_{level}mv"] = gap_delay
+        figures[f"release_us_at_{level}mv"] = release_delay
+        gap_delays.append(gap_delay)
+        release_delays.append(release_delay)
+    figures["delay_us"] = max(gap_delays)
+    figures["release_us"] = max(release_delays)
+    figures["points"] = len(downs)
+    return figures
+
+
+def mux_resistance(time, a, y, current, points):
+    """On-resistance in kohm across the sweep of A, its worst and where, and at evenly spaced levels."""
+    if np.any(current <= 0):
+        raise MeasureError("the mux current is zero or flows from Y to A")
+    resistance = (a - y) / current / 1e3
+    worst = int(np.argmax(resistance))
+    figures = {"ron_max_kohm": float(resistance[worst]), "ron_max_at_v": float(a[worst])}
+    for level in np.linspace(a[0], a[-1], points):
+        figures[f"ron_kohm_at_{round(1e3 * level)}mv"] = float(np.interp(level, a, resistance))
+    return figures
+
+
 def run(bench, folder):
     path = os.path.join(folder, f"{bench}.dat")
     if bench in ("decode", "symbols"):
@@ -355,6 +437,7 @@ def run(bench, folder):
             path, "v(envsrc)", "v(clk)", "v(data)", "v(vb)", "v(vsrc)", "v(pdsrc)", "i(vsense)")
         figures = startup(time, envelope, clk, data, supply, source, powerdown, 1.4)
         figures["peak_supply_ua"] = float(np.max(current)) * 1e6
+        figures["charge_nc"] = supply_charge(time, current, source, 1.4, STARTUP_CHARGE_US)
     elif bench in ("active", "powerdown"):
         time, current = load(path, "i(vsense)")
         span = time[-1] - time[0]
@@ -383,6 +466,16 @@ def run(bench, folder):
             time, clk, decision, supply = load(os.path.join(folder, f"trim_{code}.dat"), "v(clk)", "decision", "v(vb)")
             times.append(decision_time(time, clk, decision, supply))
         figures = trim(times, committed_code(TRIM_CODE_FILE))
+    elif bench == "modulated":
+        path = os.path.join(folder, "active_modulated.dat")
+        time, envelope, clk, supply, current = load(path, "v(envsrc)", "v(clk)", "v(vb)", "i(vsense)")
+        figures = modulated_current(time, envelope, clk, supply, current)
+    elif bench == "sweep_slicer_cm":
+        time, inp, inn, out, supply = load(path, "v(inp_src)", "v(inn_src)", "v(out)", "v(vb)")
+        figures = slicer_sweep(time, inp, inn, out, supply)
+    elif bench == "sweep_mux_ron":
+        time, a, y, current = load(path, "v(a)", "v(y)", "i(vsense)")
+        figures = mux_resistance(time, a, y, current, 15)
     else:
         raise MeasureError(f"no measurement for bench '{bench}'")
     return figures
