@@ -26,6 +26,28 @@ HOLD released during the kick
    The ready node charged while the line currents were still ten times high, so HOLD fell
    right after the kick. Its charger is now gated by KICKGATE and runs from a small copy.
 
+Glitch on the slicer line at ss_cold
+   ``bias_startup`` read 37.0 us at ss_cold because the IBSLC current fell to 5.6 nA for
+   about 10 ns at 43.0 us, when the slicer output fell with no carrier present. The kick node
+   XH of the slicer swings rail to rail against its 2 nA load XMR4, whose gate is on IB. The
+   gate capacitance of XMR4 lifts the line by 6 mV, and the 6 fF of wire and drain
+   capacitance at the bias output then takes 4 nA of displacement current. A change at the
+   bias output cannot remove that current, because it flows into the wire load of the line.
+
+   The coupling was confirmed on copies of the slicer in the bias bench at ss_cold. With the
+   gate of XMR4 on a separate fixed source the worst excursion after settling was 7.0%, and
+   without the kick capacitors it was 8.8%. With a cascode on XMR4 it was still 16.7%. With
+   the gate of XMR4 fed from IB through a ``res_high_po`` of w = 0.35 um, l = 500 um and a
+   5 um by 5 um MIM to VSS, ``bias_startup`` read 8.32, 15.72 and 7.80 us at tt, ss_cold and
+   ff_hot. This change belongs to the slicer and is not in this revision, so ``bias_startup``
+   still reads 37.0 us at ss_cold here.
+
+Crossings of the bias
+   The bias bench was run at ff_hot at 1.4 V (8.09 us), ff at 1.4 V and 70 C with res and cap
+   high (9.40 us), and ss at -20 C with res and cap low at 1.4 V (25.24 us) and at 1.95 V
+   (18.45 us). Both ss runs with low passives miss or nearly miss 20 us for the same reason
+   as ss_cold: the slicer line is disturbed when the slicer output switches with no carrier.
+
 Envelope detector, mux and averager
 -----------------------------------
 
