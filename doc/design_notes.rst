@@ -43,10 +43,22 @@ Glitch on the slicer line at ss_cold
    still reads 37.0 us at ss_cold here.
 
 Crossings of the bias
-   The bias bench was run at ff_hot at 1.4 V (8.09 us), ff at 1.4 V and 70 C with res and cap
-   high (9.40 us), and ss at -20 C with res and cap low at 1.4 V (25.24 us) and at 1.95 V
-   (18.45 us). Both ss runs with low passives miss or nearly miss 20 us for the same reason
-   as ss_cold: the slicer line is disturbed when the slicer output switches with no carrier.
+   The bias bench was also run at the crossings of the specification's ranges, with the
+   cells of this revision and with the slicer copy whose XMR4 gate is filtered. Both ss runs
+   with low passives miss or nearly miss 20 us for the same reason as ss_cold, and meet it
+   with the filtered gate.
+
+   .. table:: ``bias_startup`` at the crossings, schematic (us)
+
+      ================================================  ==============  ==================
+      corner                                            this revision   filtered XMR4 gate
+      ================================================  ==============  ==================
+      ss_cold (ss, 1.4 V, -20 C, res and cap high)      36.99           15.72
+      ff_hot at 1.4 V (ff, 70 C, res and cap low)       8.09            8.11
+      ff, 1.4 V, 70 C, res and cap high                 9.40            9.40
+      ss, 1.4 V, -20 C, res and cap low                 25.24           9.06
+      ss, 1.95 V, -20 C, res and cap low                18.45           6.53
+      ================================================  ==============  ==================
 
 Envelope detector, mux and averager
 -----------------------------------
@@ -140,11 +152,13 @@ Current under a reader's command
       tt       0.8       0.406              0.431
       ss_cold  0.3       0.332              0.356
       ss_cold  0.8       0.349              0.366
-      ff_hot   0.3       FF03S              FF03M
+      ff_hot   0.3       0.549              0.738
       ff_hot   0.8       0.566              0.684
       =======  ========  =================  ==================
 
-   The edges add 0.6 to 0.8 pC a gap at ff_hot, within the 0.75 pC of the budget.
+   At ff_hot the edges add 0.74 pC a gap at 0.8 V peak and 1.18 pC at 0.3 V peak, where the
+   budget allows 0.75 pC, so the margin to 0.8 uA is only 0.06 uA. The extra charge at the
+   weak field is split by block in the note below.
 
 Supply peaks at start-up
    The start-up bench reads peaks of 137 uA at tt and 406 uA at ff_hot. Copies of the cells
