@@ -161,9 +161,10 @@ Current under a reader's command
    weak field is split by block in the note below.
 
 Supply peaks at start-up
-   The start-up bench reads peaks of 137 uA at tt and 406 uA at ff_hot. Copies of the cells
-   with a sense source on each suspect device, in a shortened start-up deck that is not
-   kept, traced every peak to one of the two HOLD edges, each lasting under 10 ns:
+   The ``startup`` bench reads supply peaks of 137 uA at tt (0.3 V peak) and 368 uA at ff_hot
+   (0.8 V peak). Copies of the cells with a sense source on each suspect device, in a
+   shortened start-up deck that is not kept (140 and 406 uA), traced every peak to one of the
+   two HOLD edges, each lasting under 10 ns:
 
    * When HOLD falls, the integrator and the discriminator each discharge their 10 um by
      10 um HOLDLATE capacitor XCL, which is returned to VDD, through XMLN. This draws 107 uA
@@ -174,9 +175,13 @@ Supply peaks at start-up
      parking switches of the slicer (68 uA in all).
 
    Each edge moves 0.45 to 0.95 pC, which lowers the 100 pF field supply of the benches by
-   less than 10 mV. No change was made for them. The
-   ``startup`` bench also prints ``charge_nc``, the charge that the supply gives from the
-   start of the ramp to 60 us after it passes 1.4 V: 0.044 nC at tt and 0.3 V peak.
+   less than 10 mV, so no device was changed for them. A longer XMLN in the integrator and
+   the discriminator would spread the largest peak over more time without changing its
+   charge.
+
+   The ``startup`` bench also prints ``charge_nc``, the charge that the supply gives from the
+   start of the ramp to 60 us after it passes 1.4 V. It reads 0.044 nC at tt and 0.3 V peak,
+   and 0.054 nC at ff_hot and 0.8 V peak.
 
 Slicer
 ------
