@@ -121,8 +121,8 @@ Detector match that depends on the tolerance
       =======  ========  ===========  ============
       tt       0.3       1.38         0.317
       tt       0.8       1.34         0.892
-      ss_cold  0.3       SS03E        SS03V
-      ss_cold  0.8       SS08E        SS08V
+      ss_cold  0.3       1.21         0.344
+      ss_cold  0.8       2.18         0.800
       ff_hot   0.3       FF03E        FF03V
       ff_hot   0.8       FF08E        FF08V
       =======  ========  ===========  ============
@@ -157,8 +157,12 @@ Current under a reader's command
       =======  ========  =================  ==================
 
    At ff_hot the edges add 0.74 pC a gap at 0.8 V peak and 1.18 pC at 0.3 V peak, where the
-   budget allows 0.75 pC, so the margin to 0.8 uA is only 0.06 uA. The extra charge at the
-   weak field is split by block in the note below.
+   budget allows 0.75 pC, so the margin to 0.8 uA is only 0.06 uA. A copy of the bench with
+   a sense source on each block's supply split that charge at ff_hot. The slicer takes
+   0.91 pC a gap at 0.3 V peak and 0.49 pC at 0.8 V peak, and the integrator 0.27 pC at
+   both, while the other blocks add nothing. The slicer's class-AB node OAB falls in 133 ns
+   (10 to 90%) at 0.3 V peak against 74 ns at 0.8 V peak, and rises in 37 and 24 ns, so the
+   extra charge is crossbar current in the inverter that OAB drives.
 
 Supply peaks at start-up
    The ``startup`` bench reads supply peaks of 137 uA at tt (0.3 V peak) and 368 uA at ff_hot
