@@ -123,8 +123,8 @@ Detector match that depends on the tolerance
       tt       0.8       1.34         0.892
       ss_cold  0.3       1.21         0.344
       ss_cold  0.8       2.18         0.800
-      ff_hot   0.3       FF03E        FF03V
-      ff_hot   0.8       FF08E        FF08V
+      ff_hot   0.3       2.41         0.299
+      ff_hot   0.8       1.26         1.027
       =======  ========  ===========  ============
 
 On-resistance of the mux
