@@ -127,6 +127,21 @@ Detector match that depends on the tolerance
       ff_hot   0.8       1.26         1.027
       =======  ========  ===========  ============
 
+Crossings of the detector
+   The detector bench was run at 0.8 V peak at three crossings of the specification's
+   ranges, with the envelope below VDD - 0.1 V at each. The 0.3 V peak runs are in the
+   table as far as they were made.
+
+   .. table:: Detector bench at the crossings, schematic
+
+      ================================================  ========  ===========  ============
+      corner                                            vpk (V)   error_pct    env_high_v
+      ================================================  ========  ===========  ============
+      ff_hot at 1.4 V (ff, 70 C, res and cap low)       0.8       1.61         0.822
+      ff, 1.4 V, 70 C, res and cap high                 0.8       1.09         0.841
+      ss, 1.95 V, -20 C, res and cap low                0.8       1.49         1.090
+      ================================================  ========  ===========  ============
+
 On-resistance of the mux
    The ENV leg of ``tgmux`` is weakest near 0.75 V at ss_cold, where both low-Vt devices are
    close to threshold. The ``sweep_mux_ron`` bench (``make sweeps``) holds Y 10 mV below A
