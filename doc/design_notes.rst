@@ -34,9 +34,10 @@ Glitch on the slicer line at ss_cold
    capacitance at the bias output then takes 4 nA of displacement current. A change at the
    bias output cannot remove that current, because it flows into the wire load of the line.
 
-   The coupling was confirmed on copies of the slicer in the bias bench at ss_cold. With the
-   gate of XMR4 on a separate fixed source the worst excursion after settling was 7.0%, and
-   without the kick capacitors it was 8.8%. With a cascode on XMR4 it was still 16.7%. With
+   The coupling was confirmed on copies of the slicer in the bias bench at ss_cold, taking
+   the largest excursion of the line from 14.5 us after the ramp on. With the gate of XMR4
+   on a separate fixed source it was 7.0%, without the kick capacitors 8.8%, and with a
+   cascode under XMR4 still 16.7%. With
    the gate of XMR4 fed from IB through a ``res_high_po`` of w = 0.35 um, l = 500 um and a
    5 um by 5 um MIM to VSS, ``bias_startup`` read 8.32, 15.72 and 7.80 us at tt, ss_cold and
    ff_hot. This change belongs to the slicer and is not in this revision, so ``bias_startup``
