@@ -130,8 +130,7 @@ Detector match that depends on the tolerance
 
 Crossings of the detector
    The detector bench was run at three crossings of the specification's ranges. The match
-   holds at each, and the envelope stays below VDD - 0.1 V at 0.8 V peak. The crossing with
-   high passives against fast transistors was not run at 0.3 V peak.
+   holds at each, and the envelope stays below VDD - 0.1 V at 0.8 V peak.
 
    .. table:: Detector bench at the crossings, schematic
 
@@ -140,6 +139,7 @@ Crossings of the detector
       ================================================  ========  ===========  ============
       ff_hot at 1.4 V (ff, 70 C, res and cap low)       0.3       1.95         0.282
       ff_hot at 1.4 V (ff, 70 C, res and cap low)       0.8       1.61         0.822
+      ff, 1.4 V, 70 C, res and cap high                 0.3       1.00         0.295
       ff, 1.4 V, 70 C, res and cap high                 0.8       1.09         0.841
       ss, 1.95 V, -20 C, res and cap low                0.3       2.99         0.337
       ss, 1.95 V, -20 C, res and cap low                0.8       1.49         1.090
