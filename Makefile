@@ -7,7 +7,7 @@ VPK ?= 0.3
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup demo sim layout unit test signoff pending clean
+.PHONY: all setup demo sim layout sweeps unit test signoff pending clean
 
 all: test
 
@@ -27,6 +27,11 @@ sim:
 # Draw the core cells into build/layout, with their pictures in doc/
 layout: setup
 	$(PYTHON) layout/draw.py
+
+# Plan-review sweeps at the slow corner, outside CI
+sweeps: setup
+	$(SIGNOFF) sim $(CONFIG) sweep_slicer_cm --corner ss_cold -j 2
+	$(SIGNOFF) sim $(CONFIG) sweep_mux_ron --corner ss_cold -j 2
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -26,6 +26,41 @@ HOLD released during the kick
    The ready node charged while the line currents were still ten times high, so HOLD fell
    right after the kick. Its charger is now gated by KICKGATE and runs from a small copy.
 
+Glitch on the slicer line at ss_cold
+   ``bias_startup`` read 37.0 us at ss_cold because the IBSLC current fell to 5.6 nA for
+   about 10 ns at 43.0 us, when the slicer output fell with no carrier present. The kick node
+   XH of the slicer swings rail to rail against its 2 nA load XMR4, whose gate is on IB. The
+   gate capacitance of XMR4 lifts the line by 6 mV, and the 6 fF of wire and drain
+   capacitance at the bias output then takes 4 nA of displacement current. A change at the
+   bias output cannot remove that current, because it flows into the wire load of the line.
+
+   The coupling was confirmed on copies of the slicer in the bias bench at ss_cold, taking
+   the largest excursion of the line from 14.5 us after the ramp on. With the gate of XMR4
+   on a separate fixed source it was 7.0%, without the kick capacitors 8.8%, and with a
+   cascode under XMR4 still 16.7%. With
+   the gate of XMR4 fed from IB through a ``res_high_po`` of w = 0.35 um, l = 500 um and a
+   5 um by 5 um MIM to VSS, ``bias_startup`` read 8.32, 15.72 and 7.80 us at tt, ss_cold and
+   ff_hot. This change belongs to the slicer and is not in this revision, so ``bias_startup``
+   still reads 37.0 us at ss_cold here.
+
+Crossings of the bias
+   The bias bench was also run at the crossings of the specification's ranges, with the
+   cells of this revision and with the slicer copy whose XMR4 gate is filtered. Both ss runs
+   with low passives miss or nearly miss 20 us for the same reason as ss_cold, and meet it
+   with the filtered gate.
+
+   .. table:: ``bias_startup`` at the crossings, schematic (us)
+
+      ================================================  ==============  ==================
+      corner                                            this revision   filtered XMR4 gate
+      ================================================  ==============  ==================
+      ss_cold (ss, 1.4 V, -20 C, res and cap high)      36.99           15.72
+      ff_hot at 1.4 V (ff, 70 C, res and cap low)       8.09            8.11
+      ff, 1.4 V, 70 C, res and cap high                 9.40            9.40
+      ss, 1.4 V, -20 C, res and cap low                 25.24           9.06
+      ss, 1.95 V, -20 C, res and cap low                18.45           6.53
+      ================================================  ==============  ==================
+
 Envelope detector, mux and averager
 -----------------------------------
 
@@ -55,9 +90,120 @@ Envelope 7% low at 869 MHz
 
 Detector match that depends on the tolerance
    The D2 gate floats on tens of nanoamperes against about 100 uA of displacement current
-   at 869 MHz. At tt and 0.8 V peak the error read 14.6% with the default tolerance, 2.7 to
-   9.5% at reltol = 1e-4 and at most 2.1% at reltol = 1e-5 with 10 ps steps. The detector
-   bench runs at reltol = 1e-4 with 20 ps steps.
+   at 869 MHz, and the solver's error on that current charges the gate as if it were real.
+   At tt and 0.8 V peak the error read 14.6% with the default tolerance, 2.7 to 9.5% at
+   reltol = 1e-4 and at most 2.1% at reltol = 1e-5 with 10 ps steps (block runs). The
+   whole CI run of the first cut, at reltol = 1e-4 with 20 ps steps, read 17.7% at ss_cold
+   and 0.8 V peak.
+
+   That point was run again with the detector bench, changing only the tolerance and the
+   step. The error does not hold, so it is numerical, and the detector itself was not
+   changed. The bench now runs at reltol = 1e-5 with 10 ps steps, which takes about 13 CPU
+   minutes a run, about as long as the old setting.
+
+   .. table:: Detector bench at ss_cold and 0.8 V peak
+
+      ===========  =========  ===========
+      reltol       step       error_pct
+      ===========  =========  ===========
+      1e-4         20 ps      17.7
+      1e-5         20 ps      1.80
+      1e-5         10 ps      2.18
+      ===========  =========  ===========
+
+   With the new setting (``signoff sim signoff/demod.toml detector --corner CORNER --at
+   vpk=0.3,0.8``) the bench gives the figures below. ``env_high_v`` is the 20 MHz envelope
+   before the gap, which must be at least 0.18 V at 0.3 V peak at ss_cold.
+
+   .. table:: Detector bench at reltol = 1e-5 with 10 ps steps, schematic
+
+      =======  ========  ===========  ============
+      corner   vpk (V)   error_pct    env_high_v
+      =======  ========  ===========  ============
+      tt       0.3       1.38         0.317
+      tt       0.8       1.34         0.892
+      ss_cold  0.3       1.21         0.344
+      ss_cold  0.8       2.18         0.800
+      ff_hot   0.3       2.41         0.299
+      ff_hot   0.8       1.26         1.027
+      =======  ========  ===========  ============
+
+Crossings of the detector
+   The detector bench was run at three crossings of the specification's ranges. The match
+   holds at each, and the envelope stays below VDD - 0.1 V at 0.8 V peak.
+
+   .. table:: Detector bench at the crossings, schematic
+
+      ================================================  ========  ===========  ============
+      corner                                            vpk (V)   error_pct    env_high_v
+      ================================================  ========  ===========  ============
+      ff_hot at 1.4 V (ff, 70 C, res and cap low)       0.3       1.95         0.282
+      ff_hot at 1.4 V (ff, 70 C, res and cap low)       0.8       1.61         0.822
+      ff, 1.4 V, 70 C, res and cap high                 0.3       1.00         0.295
+      ff, 1.4 V, 70 C, res and cap high                 0.8       1.09         0.841
+      ss, 1.95 V, -20 C, res and cap low                0.3       2.99         0.337
+      ss, 1.95 V, -20 C, res and cap low                0.8       1.49         1.090
+      ================================================  ========  ===========  ============
+
+On-resistance of the mux
+   The ENV leg of ``tgmux`` is weakest near 0.75 V at ss_cold, where both low-Vt devices are
+   close to threshold. The ``sweep_mux_ron`` bench (``make sweeps``) holds Y 10 mV below A
+   while A ramps from 0 to VDD, and gives at most 22.4 kohm at 0.75 V at ss_cold against the
+   limit of 100 kohm, with 1.1 kohm at 0 V and 3.0 kohm at VDD.
+
+Supply current
+--------------
+
+Current under a reader's command
+   The ``active`` bench also runs a gap every 6.25 us and prints ``modulated_ua``, the
+   average supply current over eight short symbols after four symbols of settling. Every
+   gap in that window must give exactly one CLK rise, or the figure reads 999. The figures
+   below are from ``signoff sim signoff/demod.toml active --corner CORNER --at vpk=0.3,0.8``
+   on the schematic.
+
+   .. table:: Supply current with a steady carrier and with a gap every 6.25 us
+
+      =======  ========  =================  ==================
+      corner   vpk (V)   supply_ua (uA)     modulated_ua (uA)
+      =======  ========  =================  ==================
+      tt       0.3       0.388              0.414
+      tt       0.8       0.406              0.431
+      ss_cold  0.3       0.332              0.356
+      ss_cold  0.8       0.349              0.366
+      ff_hot   0.3       0.549              0.738
+      ff_hot   0.8       0.566              0.684
+      =======  ========  =================  ==================
+
+   At ff_hot the edges add 0.74 pC a gap at 0.8 V peak and 1.18 pC at 0.3 V peak, where the
+   budget allows 0.75 pC, so the margin to 0.8 uA is only 0.06 uA. A copy of the bench with
+   a sense source on each block's supply split that charge at ff_hot. The slicer takes
+   0.91 pC a gap at 0.3 V peak and 0.49 pC at 0.8 V peak, and the integrator 0.27 pC at
+   both, while the other blocks add nothing. The slicer's class-AB node OAB falls in 133 ns
+   (10 to 90%) at 0.3 V peak against 74 ns at 0.8 V peak, and rises in 37 and 24 ns, so the
+   extra charge is crossbar current in the inverter that OAB drives.
+
+Supply peaks at start-up
+   The ``startup`` bench reads supply peaks of 137 uA at tt (0.3 V peak) and 368 uA at ff_hot
+   (0.8 V peak). Copies of the cells with a sense source on each suspect device, in a
+   shortened start-up deck that is not kept (140 and 406 uA), traced every peak to one of the
+   two HOLD edges, each lasting under 10 ns:
+
+   * When HOLD falls, the integrator and the discriminator each discharge their 10 um by
+     10 um HOLDLATE capacitor XCL, which is returned to VDD, through XMLN. This draws 107 uA
+     and 0.35 pC in each cell at ff_hot (54 uA at tt).
+   * When PD rises, the bias drives the HOLD net through XMH5 (120 uA) and pulls the gates of
+     its PMOS mirror to VDD through XMOFFP (40 uA, 0.37 pC). At the same time HOLD turns on
+     the pull-ups of the integrator (XMHP, 53 uA), the discriminator (XMHS, 53 uA) and the
+     parking switches of the slicer (68 uA in all).
+
+   Each edge moves 0.45 to 0.95 pC, which lowers the 100 pF field supply of the benches by
+   less than 10 mV, so no device was changed for them. A longer XMLN in the integrator and
+   the discriminator would spread the largest peak over more time without changing its
+   charge.
+
+   The ``startup`` bench also prints ``charge_nc``, the charge that the supply gives from the
+   start of the ramp to 60 us after it passes 1.4 V. It reads 0.044 nC at tt and 0.3 V peak,
+   and 0.054 nC at ff_hot and 0.8 V peak.
 
 Slicer
 ------
