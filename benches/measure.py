@@ -20,6 +20,8 @@ PHASE_GUARD_US = 0.1
 TRIM_CODES = 8
 TRIM_TARGET_US = 9.0
 TRIM_CODE_FILE = "benches/trim_code.inc"
+STEP_V = 0.1
+OFFSET_FIGURES = ("low_cm_mv", "mid_cm_mv", "high_cm_mv")
 
 
 class MeasureError(Exception):
@@ -284,14 +286,20 @@ def detector(time, env_low, env_high, envelope):
 
 
 def offset(time, inp, inn, out, supply):
-    """Trip offset INN - INP in mV at each common mode, up and down crossings averaged."""
-    threshold = 0.5 * supply[-1]
+    """Trip offset INN - INP in mV in each common-mode band that INN visits, up and down crossings averaged.
+
+    The bands are the lowest and highest quarters of the supply and the half between them.
+    """
     figures = {}
-    low_cm = inn < threshold
-    for name, phase in (("low_cm_mv", low_cm), ("high_cm_mv", ~low_cm)):
+    top = supply[-1]
+    threshold = 0.5 * top
+    bands = (("low_cm_mv", inn < 0.25 * top),
+             ("mid_cm_mv", (inn >= 0.25 * top) & (inn <= 0.75 * top)),
+             ("high_cm_mv", inn > 0.75 * top))
+    for name, phase in bands:
         t = time[phase]
         if len(t) < 2:
-            raise MeasureError(f"no samples for {name}")
+            continue
         o = out[phase]
         falls = crossings(t, o, threshold, rising=False)
         rises = crossings(t, o, threshold, rising=True)
@@ -300,7 +308,26 @@ def offset(time, inp, inn, out, supply):
             continue
         trips = [sample(time, inn, at) - sample(time, inp, at) for at in (falls[0], rises[0])]
         figures[name] = 1e3 * 0.5 * (trips[0] + trips[1])
+    if not figures:
+        raise MeasureError("no samples in any common-mode band")
     return figures
+
+
+def step_delay(time, inp, inn, out, supply):
+    """Time in us from the INP step below INN to the next OUT rise.
+
+    The step counts from the moment INP passes halfway down it. OUT that is already high
+    at the step, or never rises after it, gives no edge.
+    """
+    threshold = 0.5 * supply[-1]
+    steps = crossings(time, inp - inn, -0.5 * STEP_V, rising=False)
+    if len(steps) != 1:
+        raise MeasureError(f"the step phase has {len(steps)} INP steps, not one")
+    if sample(time, out, steps[0]) > threshold:
+        return NO_EDGE
+    rises = crossings(time, out, threshold, rising=True)
+    rises = rises[rises > steps[0]]
+    return NO_EDGE if len(rises) == 0 else (rises[0] - steps[0]) * 1e6
 
 
 def committed_code(path):
@@ -375,8 +402,16 @@ def run(bench, folder):
         figures["pad_peak_20_v"] = float(np.max(np.abs(pad_low[before])))
         figures["pad_peak_869_v"] = float(np.max(np.abs(pad_high[before])))
     elif bench == "offset":
-        time, inp, inn, out, supply = load(path, "v(inp)", "v(inn)", "v(out)", "v(vb)")
-        figures = offset(time, inp, inn, out, supply)
+        time, inp, inn, out, supply, mark = load(path, "v(inp)", "v(inn)", "v(out)", "v(vb)", "v(stepmark)")
+        ramps = mark < 0.5
+        if np.all(ramps) or not np.any(ramps):
+            raise MeasureError("the offset run needs ramp phases and then a step phase")
+        figures = offset(time[ramps], inp[ramps], inn[ramps], out[ramps], supply[ramps])
+        missing = [name for name in OFFSET_FIGURES if name not in figures]
+        if missing:
+            raise MeasureError(f"the ramps never visit {', '.join(missing)}")
+        step = ~ramps
+        figures["delay_us"] = step_delay(time[step], inp[step], inn[step], out[step], supply[step])
     elif bench == "trim":
         times = []
         for code in range(TRIM_CODES):

@@ -9,14 +9,16 @@ XMH2 holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.
 * Mirror units are short to charge the IB and PB lines quickly after HOLD falls.
 * Their matching only sets bias currents.
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long reference diode, the sinks copy it
-XMB1 tailn IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; N tail unit, 10 nA, short for a quick IB line
+XMB1 tailn IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; N tail unit, 10 nA, three give 30 nA, short for a quick IB line
 XMB2 tailn IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; N tail unit, 10 nA
+XMB18 tailn IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; N tail unit, 10 nA
 XMB3 pb IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feeds 10 nA to the PMOS reference
 XMB4 vgp IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sinks 10 nA from the VGP stack
 XMB5 vcp IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sinks 8 nA from the VCP diode
 XMB6 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; PMOS reference diode, same unit as its copies
-XMB7 tailp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; P tail unit, 10 nA
+XMB7 tailp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; P tail unit, 10 nA, three give 30 nA for the delay
 XMB8 tailp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; P tail unit, 10 nA
+XMB19 tailp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; P tail unit, 10 nA
 XMB9 vgn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feeds 10 nA to the VGN stack
 XMB10 vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feeds 10 nA to the VCN diode
 
@@ -46,19 +48,21 @@ XMN8 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.
 * Build the PMOS pair, INN side about 2.5 times stronger
 * The INN units are twice as long, which halves their share of the offset.
 * Their gate area sits on REF, which is a large capacitance anyway.
-XMP1 blf INP tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit, sized for 11 mV um and the INP load
-XMP2 blf INP tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
-XMP3 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP4 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP5 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP6 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP7 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP8 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP9 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP10 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP11 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP12 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
-XMP13 brf INN tailp tailp sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+* The wells go to VDD, not to the tail. The body effect then lifts the tail
+* about 0.3 V at 0.1 V common mode, which keeps the pair out of triode at ff_hot.
+XMP1 blf INP tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit, sized for 11 mV um and the INP load
+XMP2 blf INP tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset unit
+XMP3 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP4 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP5 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP6 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP7 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP8 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP9 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP10 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP11 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP12 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
+XMP13 brf INN tailp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long offset unit
 
 * Fold into the top mirror
 * The mirror carries the sink current too, so a millivolt of its mismatch
@@ -75,10 +79,10 @@ XMS5 bl vgp ml VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd
 XMS6 ml vgn bl VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the floating NMOS
 
 * Fold into the bottom sinks
-XMS7 bl vcn blf VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, small drain load
-XMS8 b vcn brf VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, small drain load on B
-XMS9 blf IB VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 25 nA, above the P tail so the mirror never starves
-XMS10 brf IB VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 25 nA, above the P tail so the mirror never starves
+XMS7 bl vcn blf VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, wide for a low VGS so the sinks keep their VDS
+XMS8 b vcn brf VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XMS7
+XMS9 blf IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.75 L=8 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 ; 37.5 nA, above the P tail so the mirror never starves
+XMS10 brf IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.75 L=8 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 ; 37.5 nA, above the P tail so the mirror never starves
 
 * Set the output current by the floating pair
 XMA1 b vgp a VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, light load on A
@@ -89,33 +93,36 @@ XMA2 a vgn b VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd
 * costs about 1 us.
 XMC1 cm cm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; output PMOS copy, two VSG below VDD track the PMOS corner
 XMC3 a a cm VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; output PMOS copy, light gate load on A
-XMC2 b b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT, conducts once B is 0.15 V above the low-VT output
+XMC2 b b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard VT, conducts once B is 0.15 V above the low-VT output, wide to park B near the trip
 
 * Drive OAB
 XMO1 oab a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, L=1 keeps the VT off the ff_hot floor
 XMO2 oab b VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, light load on B
 
-* Kick A on a rising OAB and B on a falling OAB
-* This is positive feedback through 2.6 fF. It holds no charge at DC,
-* so it adds no static hysteresis.
-XMR1 xl oab VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for a low threshold against the 2 nA load
-XMR2 xl pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 nA load
-XMR3 xh oab VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for a high threshold against the 2 nA load
-XMR4 xh IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 nA load
-XCK1 xl a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; smallest plate
-XCK2 xh b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; smallest plate
+* Square OAB in a current-starved Schmitt stage
+* OAB moves in 30 to 110 ns. While it does, the stage draws at most its
+* starved current, and Y snaps X across once the weak side lets go.
+XMT1 x oab sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMT2 sn IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; starves the pull-down to about 0.3 uA
+XMT3 sn y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; full pull-down once Y is high
+XMT4 x oab sp VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; logic length
+XMT5 sp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; starves the pull-up to about 0.3 uA
+XMT6 sp y VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; full pull-up once Y is low
+XMT7 y x VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMT8 y x VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard VT puts the threshold near mid-rail at ss_cold
 
 * Buffer the clock
-XMD1 x oab VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on OAB
-XMD2 x oab VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small load on OAB
-XMD3 OUT x VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 60 fF within 1.5 ns
-XMD4 OUT x pu VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives 60 fF within 1.5 ns
+XMD1 z y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on Y
+XMD2 z y VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small load on Y
+XMD3 OUT z VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 60 fF within 1.5 ns
+XMD4 OUT z pu VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives 60 fF within 1.5 ns
 XMD5 pu HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the pull-up while HOLD is high
 
 * Park every gate net while HOLD is high
 * The switches on the nA nodes are high or standard VT, because low-VT
 * switches leak enough at ff_hot for their mismatch to move the trip point.
 XMK1 OUT HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, the pull-up is already open
+XMK12 x holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; sets the Schmitt stage while HOLD is high
 XMK2 oab HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, nothing to fight
 XMK3 b HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
 XMK4 vgn HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
@@ -125,7 +132,6 @@ XMK7 ml holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.12
 XMK8 pb holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
 XMK9 vcp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
 XMK10 vgp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
-XMK11 xl holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
 
 * Delay the release until the slicer bias is up
 * The PB copies start only once PB has come down from its parked level, and
@@ -169,9 +175,11 @@ Cw_a a VSS 1f
 Cw_b b VSS 1f
 Cw_oab oab VSS 1f
 Cw_x x VSS 1f
-Cw_xl xl VSS 1f
+Cw_y y VSS 1f
+Cw_z z VSS 1f
+Cw_sn sn VSS 1f
+Cw_sp sp VSS 1f
 Cw_cm cm VSS 1f
-Cw_xh xh VSS 1f
 Cw_pu pu VSS 1f
 Cw_rdy rdy VSS 1f
 Cw_wait wait VSS 1f

@@ -108,8 +108,51 @@ Built-in offset lost with long NMOS units
 Leaky parking switches at ff_hot
    Low-Vt switches on the nanoampere nodes leaked enough at ff_hot to dominate the offset
    (sigma 178 mV at 0.1 V, one sample with no edge). They are now high-Vt PMOS or
-   standard-Vt NMOS. The sigma at ff_hot and 0.1 V is still 11.8 mV, because the bottom
-   cascodes run near triode there.
+   standard-Vt NMOS. The sigma at ff_hot and 0.1 V was still 11.8 mV after this fix (see
+   the next note).
+
+PMOS pair in triode at ff_hot
+   At 0.1 V common mode and ff_hot the PMOS pair kept only 31 mV between its tail (0.198 V)
+   and the folded nodes (0.167 V), so the pair sat in triode and the cascode and output
+   devices showed through. The sigma was 11.8 mV in the offset bench (30 samples). The
+   pair's wells now go to VDD, and the body effect lifts the tail to 0.48 V there. A
+   sensitivity run (each gate moved by 1 mV, weighted by the kit's Pelgrom figures) fell
+   from 13.2 to 5.2 mV, and the offset bench now gives 3.9 mV.
+
+Kick loop removed
+   The two detectors on OAB that kicked A and B through 1 um plates loaded both nodes, and
+   the slicer was faster without them: 249, 274 and 249 ns against 329, 404 and 274 ns
+   for a 100 mV step from balance at tt, ss_cold and ff_hot (nominal, no mismatch). Without
+   the kick OAB rose in 97 ns at ff_hot and the buffer drew 0.87 pC an edge, so a
+   current-starved Schmitt stage now squares OAB. At 80 nA it added 100 to 160 ns, because
+   X fell slowly into a high-Vt inverter. At about 0.3 uA, with a standard-Vt PMOS in the
+   next inverter, it adds 20 to 40 ns and the edge charge is 41 to 135 fC.
+
+Slicer delay over 0.35 us
+   The 100 mV step from balance at 0.1 V common mode took 389, 403 and 514 ns on the first
+   cut (tt, ss_cold, ff_hot, nominal). The time goes into slewing A and B about 0.15 V from
+   their clamp levels on the INN half of the P tail current. The attempts, all nominal:
+
+   ========================================================= ===================== ==========
+   change                                                    tt / ss_cold / ff_hot supply, tt
+   ========================================================= ===================== ==========
+   first cut                                                 389 / 403 / 514 ns    138 nA
+   PMOS wells to VDD                                         329 / 404 / 274 ns    137 nA
+   tails from 20 to 30 nA, sinks from 25 to 37.5 nA          289 / 354 / 244 ns    174 nA
+   kick loop out, Schmitt stage, wider cascodes and B clamp  269 / 299 / 289 ns    172 nA
+   top mirror L = 20 um                                      309 / 344 / 339 ns    172 nA
+   tails of 40 nA and sinks of 50 nA                         249 / 279 / 259 ns    213 nA
+   ========================================================= ===================== ==========
+
+   The longer mirror was slower and the larger currents broke the 200 nA budget, so neither
+   was kept. With mismatch (offset bench, 30 samples) the kept design reaches 0.354, 0.414
+   and 0.354 us at worst, and the row ``slicer_delay`` is still missed.
+
+Built-in offset margin at ff_hot and high common mode
+   At VDD - 0.1 V and ff_hot the mean offset is 24.4 mV with a sigma of 6.3 mV, so the
+   mean less 3 sigma is 5.5 mV against 8 mV. A sits only 0.19 V below VDD there, which
+   leaves the A cascode 10 mV of drain voltage, and the class-AB devices then reach the
+   input with a gain of about 10. This is still open.
 
 Integrator and discriminator
 ----------------------------
