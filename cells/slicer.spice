@@ -33,7 +33,7 @@ XMB14 vgp vgp gpm VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218
 XMB15 gnm gnm VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the output NMOS
 XMB16 vgn vgn gnm VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the floating NMOS
 
-* Build the NMOS pair, INP side wider by 3:1
+* Build the NMOS pair, INP side wider by 4:1
 * The width ratio sets DeltaV = n VT ln(K) in weak inversion, with INP
 * stronger, so OUT stays low with INP equal to INN.
 XMN1 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
@@ -42,6 +42,8 @@ XMN3 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.
 XMN4 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 XMN5 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 XMN6 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN9 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN10 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 XMN7 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 XMN8 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 
@@ -147,41 +149,4 @@ XMY6 waitb wait VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.
 XMY7 waitb wait VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
 XMW1 oab wait VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard VT against leakage
 XMW2 a waitb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high VT against leakage, L=0.6 because the L=0.5 bin fails its checks at ss
-
-* Add wire loads
-Cw_inp INP VSS 3f
-Cw_inn INN VSS 3f
-Cw_out OUT VSS 5f
-Cw_ib IB VSS 3f
-Cw_hold HOLD VSS 2f
-Cw_holdb holdb VSS 2f
-Cw_pb pb VSS 2f
-Cw_vcn vcn VSS 1f
-Cw_vcnm vcnm VSS 1f
-Cw_vcp vcp VSS 1f
-Cw_gpm gpm VSS 1f
-Cw_gnm gnm VSS 1f
-Cw_vgp vgp VSS 2f
-Cw_vgn vgn VSS 2f
-Cw_tailn tailn VSS 1f
-Cw_tailp tailp VSS 1f
-Cw_tlf tlf VSS 1f
-Cw_trf trf VSS 1f
-Cw_blf blf VSS 1f
-Cw_brf brf VSS 1f
-Cw_ml ml VSS 1f
-Cw_bl bl VSS 1f
-Cw_a a VSS 1f
-Cw_b b VSS 1f
-Cw_oab oab VSS 1f
-Cw_x x VSS 1f
-Cw_y y VSS 1f
-Cw_z z VSS 1f
-Cw_sn sn VSS 1f
-Cw_sp sp VSS 1f
-Cw_cm cm VSS 1f
-Cw_pu pu VSS 1f
-Cw_rdy rdy VSS 1f
-Cw_wait wait VSS 1f
-Cw_waitb waitb VSS 1f
 .ends slicer

@@ -12,7 +12,9 @@ PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.
 OUTPUT = "build/layout"
 
 # one module a cell, each with draw(layout) returning its devices.Cell
-CELLS = []
+import slicer  # noqa: E402
+
+CELLS = [slicer]
 
 
 def main(names):

@@ -1,0 +1,229 @@
+"""Slicer layout."""
+
+import re
+
+import devices
+
+NETLIST = "cells/slicer.spice"
+PORTS = ["INP", "INN", "OUT", "IB", "HOLD", "VDD", "VSS"]
+
+# Rows from the bottom, each device named as in the schematic.
+# NAME*2 draws the device as two parallel halves, whose parts are NAME.1 and NAME.2.
+# Dummies are "dummy:KIND:W:L", with every terminal on the bulk net.
+N_PAIR = ["dummy:nfet_01v8_lvt:2:2", "XMN1", "XMN2", "XMN3", "XMN7", "XMN4", "XMN5", "XMN8", "XMN6",
+          "XMN9", "XMN10", "dummy:nfet_01v8_lvt:2:2"]
+P_PAIR = ["dummy:pfet_01v8_lvt:4:4", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7", "XMP1", "XMP8", "XMP2",
+          "XMP9", "XMP10", "XMP11", "XMP12", "XMP13", "dummy:pfet_01v8_lvt:4:4"]
+ROWS = [
+    ["XMS9.1", "XMS10.1", "XMS10.2", "XMS9.2", "XMB1", "XMB3", "XMB18", "XMB0", "XMB2", "XMB4", "XMB5", "XMT2",
+     "XMH1", "XMC2", "XMT1", "XMT3", "XMT7", "XMD1", "XMD3", "XMK3", "XMK4", "XMK5", "XMY2", "XMY4", "XMY7",
+     "XMW1"],
+    N_PAIR + ["XMB11", "XMB17", "XMB15", "XMB16", "XMS6", "XMS7", "XMS8", "XMA2", "XMO2", "XMK1", "XMK2"],
+    P_PAIR + ["XMS3", "XMS4", "XMS5", "XMA1"],
+    ["XMB7", "XMB8", "XMB6", "XMB19", "XMB9", "XMB10", "XMY1", "XMB12", "XMB13", "XMB14", "XMC1", "XMC3",
+     "XMO1", "XMT5"],
+    ["XMS1", "XMS2", "XMT8", "XMH2", "XMT4", "XMT6", "XMD2", "XMD4", "XMD5", "XMK6", "XMK7", "XMK8", "XMK9",
+     "XMK10", "XMK12", "XMY3", "XMY5", "XMY6", "XMW2"],
+]
+SPLIT = {"XMS9": 2, "XMS10": 2}
+
+DIFF_GAP = 0.38
+KIND_GAP = 0.8
+TAP_GAP = 0.45
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.23
+CHANNEL_MARGIN = 0.6
+SPINE_PITCH = 0.9
+LEFT = 2.0
+
+
+def read_netlist(path):
+    """Devices of the slicer subcircuit: name to (drain, gate, source, bulk, kind, W, L)."""
+    found, inside = {}, False
+    for line in open(path):
+        if line.startswith(".subckt slicer "):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        if not inside:
+            continue
+        match = re.match(r"(XM\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+W=([\d.]+)\s+L=([\d.]+)", line)
+        if match:
+            name, drain, gate, source, bulk, kind, width, length = match.groups()
+            found[name] = (drain, gate, source, bulk, kind, float(width), float(length))
+        match = re.match(r"(XC\w+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", line)
+        if match:
+            name, top, bottom, width, length = match.groups()
+            found[name] = (top, bottom, float(width), float(length))
+    return found
+
+
+def expand(entry, netlist):
+    """Kind, W, L and the nets of sd0, gate and sd1 for one entry of a row."""
+    if entry.startswith("dummy:"):
+        _, kind, width, length = entry.split(":")
+        net = "VDD" if kind.startswith("pfet") else "VSS"
+        return kind, float(width), float(length), (net, net, net)
+    name = entry.split(".")[0]
+    drain, gate, source, _, kind, width, length = netlist[name]
+    return kind, width / SPLIT.get(name, 1), length, (source, gate, drain)
+
+
+class Channel:
+    """Horizontal met1 tracks between two rows, one a net."""
+
+    def __init__(self):
+        self.nets = []
+        self.bottom = 0.0
+
+    def add(self, net):
+        if net not in self.nets:
+            self.nets.append(net)
+
+    @property
+    def height(self):
+        return 2 * CHANNEL_MARGIN + max(0, len(self.nets) - 1) * TRACK_PITCH
+
+    def y(self, net):
+        return self.bottom + CHANNEL_MARGIN + self.nets.index(net) * TRACK_PITCH
+
+
+def draw(layout):
+    netlist = read_netlist(NETLIST)
+    used = [entry.split(".")[0] for row in ROWS for entry in row if not entry.startswith("dummy:")]
+    missing = sorted(set(name for name in netlist if name.startswith("XM")) - set(used))
+    if missing or len(used) != len(set(used)) + sum(count - 1 for count in SPLIT.values()):
+        raise ValueError(f"rows and schematic disagree: missing {missing}")
+    cell = devices.Cell(layout, "slicer")
+
+    # Plan rows and channels
+    plans = []
+    for row in ROWS:
+        x, previous, items = LEFT, None, []
+        for entry in row:
+            kind, width, length, nets = expand(entry, netlist)
+            if previous is not None:
+                x += DIFF_GAP if kind == previous else KIND_GAP
+            items.append((entry, kind, width, length, nets, x))
+            x += 2 * devices.SD_WIDTH + length
+            previous = kind
+        below, above = Channel(), Channel()
+        for _, kind, _, _, nets, _ in items:
+            below.add(nets[0])
+            below.add(nets[2])
+            above.add(nets[1])
+        tap_net = "VDD" if items[0][1].startswith("pfet") else "VSS"
+        below.add(tap_net)
+        plans.append((items, below, above, tap_net, x))
+
+    # Stack channels and rows from the bottom
+    y = 0.0
+    placed = []
+    for items, below, above, tap_net, right in plans:
+        below.bottom = y
+        y += below.height + TAP_GAP
+        tap_y = y
+        y += 0.41 + TAP_GAP + 0.2
+        row_y = y
+        tallest = max(width for _, _, width, _, _, _ in items)
+        y += tallest + devices.BAR_GAP + devices.BAR_HEIGHT + 0.4
+        above.bottom = y
+        y += above.height + 0.4
+        placed.append((items, below, above, tap_net, right, tap_y, row_y))
+    top = y
+    cell_right = max(right for *_, right, _, _ in placed) + 1.0
+
+    # Draw devices, taps and the vertical met2 stubs to their tracks
+    channels = []
+    for items, below, above, tap_net, right, tap_y, row_y in placed:
+        channels.extend([below, above])
+        kind = items[0][1]
+        tap = cell.tap("n" if kind.startswith("pfet") else "p", LEFT - 1.2, tap_y, right - LEFT + 2.4)
+        strip = tap["tap"]
+        spans = {}
+        for x in (LEFT - 0.9, right + 0.9):
+            cell.via(x, strip.center[1], "met1", "met2")
+            cell.wire("met2", x, strip.center[1], x, below.y(tap_net))
+            cell.via(x, below.y(tap_net), "met1", "met2")
+            low, high = spans.get((id(below), tap_net), (x, x))
+            spans[(id(below), tap_net)] = (min(low, x), max(high, x))
+        if kind.startswith("pfet"):
+            tallest = max(width for _, _, width, _, _, _ in items)
+            cell.box(devices.NWELL, LEFT - 1.2 - devices.WELL_ENCLOSURE, tap_y - devices.WELL_ENCLOSURE,
+                     right + 1.2 + devices.WELL_ENCLOSURE, row_y + tallest + devices.WELL_ENCLOSURE)
+        for entry, kind, width, length, nets, x in items:
+            device = cell.mos(kind, x, row_y, width, length)
+            for terminal, net, channel in (("sd0", nets[0], below), ("gate", nets[1], above), ("sd1", nets[2], below)):
+                box = device[terminal]
+                tx, ty = box.center
+                track = channel.y(net)
+                cell.via(tx, ty, "met1", "met2")
+                cell.wire("met2", tx, ty, tx, track)
+                cell.via(tx, track, "met1", "met2")
+                low, high = spans.get((id(channel), net), (tx, tx))
+                spans[(id(channel), net)] = (min(low, tx), max(high, tx))
+        for channel in (below, above):
+            for net in channel.nets:
+                low, high = spans.get((id(channel), net), (LEFT, LEFT))
+                channel.__dict__.setdefault("spans", {})[net] = (low, high)
+
+    # Ready capacitor at the right of the top channel
+    top_plate, bottom_plate, cap_w, cap_l = netlist["XCY"]
+    last = channels[-1]
+    cap_x = cell_right + 2.0
+    mim = cell.mim(cap_x, last.bottom, cap_w, cap_l)
+    for net in (top_plate, bottom_plate):
+        last.add(net)
+    cap_ends = {top_plate: cap_x - 2.5, bottom_plate: mim["plate"].right + 1.0}
+    top = max(top, mim.outline.top + 0.5)
+
+    # Spines on met3 for nets that run in more than one channel
+    where = {}
+    for index, channel in enumerate(channels):
+        for net in channel.nets:
+            where.setdefault(net, []).append(index)
+    spined = [net for net in where if len(where[net]) > 1 or net in PORTS]
+    spine_x = {net: LEFT - 1.5 - number * SPINE_PITCH for number, net in enumerate(spined)}
+    left_edge = min(spine_x.values()) - 1.0
+
+    # Tracks, with their ends at the spine and the capacitor
+    for channel in channels:
+        spans = channel.__dict__.get("spans", {})
+        for net in channel.nets:
+            y = channel.y(net)
+            low, high = spans.get(net, (cap_x, cap_x))
+            if net in spine_x:
+                low = spine_x[net]
+                cell.via(spine_x[net], y, "met1", "met3")
+            if channel is last and net in cap_ends:
+                high = cap_ends[net]
+            if high - low < 0.5:
+                high = low + 0.5
+            cell.wire("met1", low, y, high, y, TRACK_WIDTH)
+
+    for net, x in spine_x.items():
+        ys = [channels[index].y(net) for index in where[net]]
+        cell.wire("met3", x, min(ys), x, max(ys) + (0.5 if len(ys) == 1 else 0), 0.3)
+
+    # Tie the top plate on met4 and the bottom plate on met3
+    y = last.y(top_plate)
+    tx, ty = mim["top"].center
+    cell.via(cap_ends[top_plate], y, "met1", "met4")
+    cell.wire("met4", cap_ends[top_plate], y, tx, y, 0.3)
+    cell.wire("met4", tx, y, tx, ty, 0.3)
+    y = last.y(bottom_plate)
+    strip = mim["bottom"]
+    cell.via(cap_ends[bottom_plate], y, "met1", "met4")
+    cell.wire("met4", cap_ends[bottom_plate], y, strip.center[0], y, 0.3)
+    if not strip.bottom < y < strip.top:
+        cell.wire("met4", strip.center[0], y, strip.center[0], strip.center[1], 0.3)
+
+    # Label the ports on their spines
+    for net in PORTS:
+        x = spine_x[net]
+        y = channels[where[net][0]].y(net)
+        box = devices.Box(x - 0.15, y + 0.3, x + 0.15, y + 0.6)
+        cell.pin("met3", net, box)
+
+    cell.boundary(devices.Box(left_edge, -0.5, cap_ends[bottom_plate] + 1.0, top))
+    return cell
