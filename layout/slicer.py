@@ -15,23 +15,26 @@ N_PAIR = ["dummy:nfet_01v8_lvt:2:2", "XMN1", "XMN2", "XMN3", "XMN7", "XMN4", "XM
 P_PAIR = ["dummy:pfet_01v8_lvt:4:4", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7", "XMP1", "XMP8", "XMP2",
           "XMP9", "XMP10", "XMP11", "XMP12", "XMP13", "dummy:pfet_01v8_lvt:4:4"]
 ROWS = [
-    ["XMS9.1", "XMS10.1", "XMS10.2", "XMS9.2", "XMB1", "XMB3", "XMB18", "XMB0", "XMB2", "XMB4", "XMB5", "XMT2",
-     "XMH1", "XMC2", "XMT1", "XMT3", "XMT7", "XMD1", "XMD3", "XMK3", "XMK4", "XMK5", "XMY2", "XMY4", "XMY7",
-     "XMW1"],
-    N_PAIR + ["XMB11", "XMB17", "XMB15", "XMB16", "XMS6", "XMS7", "XMS8", "XMA2", "XMO2", "XMK1", "XMK2"],
-    P_PAIR + ["XMS3", "XMS4", "XMS5", "XMA1"],
-    ["XMB7", "XMB8", "XMB6", "XMB19", "XMB9", "XMB10", "XMY1", "XMB12", "XMB13", "XMB14", "XMC1", "XMC3",
-     "XMO1", "XMT5"],
-    ["XMS1", "XMS2", "XMT8", "XMH2", "XMT4", "XMT6", "XMD2", "XMD4", "XMD5", "XMK6", "XMK7", "XMK8", "XMK9",
-     "XMK10", "XMK12", "XMY3", "XMY5", "XMY6", "XMW2"],
+    ["XMS9.1", "XMS10.1", "XMS10.2", "XMS9.2", "XMB1", "XMB3", "XMB18", "XMB0", "XMB2", "XMB4", "XMB5", "XMH1",
+     "XMK4", "XMK5", "XMY2", "XMY4", "XMY7"],
+    ["XMS8", "XMS7", "XMS6"] + N_PAIR + ["XMB15", "XMB16", "XMB11", "XMB17"],
+    ["XMO2", "XMA2", "XMK2", "XMK1", "XMC2", "XMK3", "XMW1", "XMT1", "XMT2", "XMT3", "XMT7", "XMD1", "XMD3"],
+    ["XMO1", "XMA1", "XMC3", "XMC1", "XMT5", "XMK6", "XMW2", "XMT4", "XMT6", "XMD2", "XMD4", "XMD5", "XMK12",
+     "XMT8"],
+    ["XMS4", "XMS3", "XMS5"] + P_PAIR,
+    ["XMS1", "XMS2", "XMK7", "XMH2", "XMK8", "XMK9", "XMK10", "XMY3", "XMY5", "XMY6", "XMY1", "XMB7", "XMB8",
+     "XMB6", "XMB19", "XMB9", "XMB10", "XMB13", "XMB14", "XMB12"],
 ]
+# Nets that carry the signal get the tracks and spines nearest the devices.
+CRITICAL = ["a", "b", "oab", "ml", "bl", "blf", "brf", "tlf", "trf", "x", "y", "z", "sn", "sp", "tailp", "tailn",
+            "OUT", "INP", "INN"]
 SPLIT = {"XMS9": 2, "XMS10": 2}
 
 DIFF_GAP = 0.38
 KIND_GAP = 0.8
 TAP_GAP = 0.45
 TRACK_PITCH = 0.6
-TRACK_WIDTH = 0.23
+TRACK_WIDTH = 0.17
 CHANNEL_MARGIN = 0.6
 SPINE_PITCH = 0.9
 LEFT = 2.0
@@ -80,6 +83,11 @@ class Channel:
         if net not in self.nets:
             self.nets.append(net)
 
+    def order(self, row_above):
+        """Put the signal nets on the tracks next to the row."""
+        rank = {net: index for index, net in enumerate(CRITICAL)}
+        self.nets.sort(key=lambda net: rank.get(net, len(CRITICAL)), reverse=row_above)
+
     @property
     def height(self):
         return 2 * CHANNEL_MARGIN + max(0, len(self.nets) - 1) * TRACK_PITCH
@@ -114,6 +122,8 @@ def draw(layout):
             above.add(nets[1])
         tap_net = "VDD" if items[0][1].startswith("pfet") else "VSS"
         below.add(tap_net)
+        below.order(row_above=True)
+        above.order(row_above=False)
         plans.append((items, below, above, tap_net, x))
 
     # Stack channels and rows from the bottom
@@ -182,7 +192,8 @@ def draw(layout):
     for index, channel in enumerate(channels):
         for net in channel.nets:
             where.setdefault(net, []).append(index)
-    spined = [net for net in where if len(where[net]) > 1 or net in PORTS]
+    rank = {net: index for index, net in enumerate(CRITICAL)}
+    spined = sorted((net for net in where if len(where[net]) > 1 or net in PORTS), key=lambda net: rank.get(net, len(CRITICAL)))
     spine_x = {net: LEFT - 1.5 - number * SPINE_PITCH for number, net in enumerate(spined)}
     left_edge = min(spine_x.values()) - 1.0
 
