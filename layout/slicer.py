@@ -17,11 +17,11 @@ P_PAIR = ["dummy:pfet_01v8_lvt:4:4", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7", "XM
 ROWS = [
     ["XMS9.1", "XMS10.1", "XMS10.2", "XMS9.2", "XMB1", "XMB3", "XMB18", "XMB0", "XMB2", "XMB4", "XMB5", "XMH1",
      "XMK4", "XMK5", "XMY2", "XMY4", "XMY7"],
-    ["XMS8", "XMS7", "XMS6"] + N_PAIR + ["XMB15", "XMB16", "XMB11", "XMB17"],
-    ["XMO2", "XMA2", "XMK2", "XMK1", "XMC2", "XMK3", "XMW1", "XMT1", "XMT2", "XMT3", "XMT7", "XMD1", "XMD3"],
-    ["XMO1", "XMA1", "XMC3", "XMC1", "XMT5", "XMK6", "XMW2", "XMT4", "XMT6", "XMD2", "XMD4", "XMD5", "XMK12",
+    ["XMS7", "XMS6"] + N_PAIR + ["XMB15", "XMB16", "XMB11", "XMB17"],
+    ["XMS8", "XMO2", "XMA2", "XMK2", "XMK1", "XMC2", "XMK3", "XMW1", "XMT1", "XMT2", "XMT3", "XMT7", "XMD1", "XMD3"],
+    ["XMS4", "XMO1", "XMA1", "XMC3", "XMC1", "XMT5", "XMK6", "XMW2", "XMT4", "XMT6", "XMD2", "XMD4", "XMD5", "XMK12",
      "XMT8"],
-    ["XMS4", "XMS3", "XMS5"] + P_PAIR,
+    ["XMS3", "XMS5"] + P_PAIR,
     ["XMS1", "XMS2", "XMK7", "XMH2", "XMK8", "XMK9", "XMK10", "XMY3", "XMY5", "XMY6", "XMY1", "XMB7", "XMB8",
      "XMB6", "XMB19", "XMB9", "XMB10", "XMB13", "XMB14", "XMB12"],
 ]
@@ -29,6 +29,8 @@ ROWS = [
 CRITICAL = ["a", "b", "oab", "ml", "bl", "blf", "brf", "tlf", "trf", "x", "y", "z", "sn", "sp", "tailp", "tailn",
             "OUT", "INP", "INN"]
 SPLIT = {"XMS9": 2, "XMS10": 2}
+# Wide devices of the output rows are folded, so those rows and their wires stay short.
+FINGERS = {"XMS8": 2, "XMT2": 4, "XMT5": 4, "XMD3": 2, "XMD4": 4, "XMD5": 4}
 
 DIFF_GAP = 0.38
 KIND_GAP = 0.8
@@ -66,10 +68,10 @@ def expand(entry, netlist):
     if entry.startswith("dummy:"):
         _, kind, width, length = entry.split(":")
         net = "VDD" if kind.startswith("pfet") else "VSS"
-        return kind, float(width), float(length), (net, net, net)
+        return kind, float(width), float(length), (net, net, net), 1
     name = entry.split(".")[0]
     drain, gate, source, _, kind, width, length = netlist[name]
-    return kind, width / SPLIT.get(name, 1), length, (source, gate, drain)
+    return kind, width / SPLIT.get(name, 1), length, (source, gate, drain), FINGERS.get(name, 1)
 
 
 class Channel:
@@ -84,9 +86,17 @@ class Channel:
             self.nets.append(net)
 
     def order(self, row_above):
-        """Put the signal nets on the tracks next to the row."""
+        """Put the signal nets on the tracks next to the row, each between two quiet nets where it can."""
         rank = {net: index for index, net in enumerate(CRITICAL)}
-        self.nets.sort(key=lambda net: rank.get(net, len(CRITICAL)), reverse=row_above)
+        signal = sorted((net for net in self.nets if net in rank), key=rank.get)
+        quiet = [net for net in self.nets if net not in rank]
+        nets = []
+        while signal or quiet:
+            if quiet:
+                nets.append(quiet.pop(0))
+            if signal:
+                nets.append(signal.pop(0))
+        self.nets = nets[::-1] if row_above else nets
 
     @property
     def height(self):
@@ -109,14 +119,14 @@ def draw(layout):
     for row in ROWS:
         x, previous, items = LEFT, None, []
         for entry in row:
-            kind, width, length, nets = expand(entry, netlist)
+            kind, width, length, nets, fingers = expand(entry, netlist)
             if previous is not None:
                 x += DIFF_GAP if kind == previous else KIND_GAP
-            items.append((entry, kind, width, length, nets, x))
-            x += 2 * devices.SD_WIDTH + length
+            items.append((entry, kind, width / fingers, length, nets, x, fingers))
+            x += (fingers + 1) * devices.SD_WIDTH + fingers * length
             previous = kind
         below, above = Channel(), Channel()
-        for _, kind, _, _, nets, _ in items:
+        for _, kind, _, _, nets, _, _ in items:
             below.add(nets[0])
             below.add(nets[2])
             above.add(nets[1])
@@ -135,7 +145,7 @@ def draw(layout):
         tap_y = y
         y += 0.41 + TAP_GAP + 0.2
         row_y = y
-        tallest = max(width for _, _, width, _, _, _ in items)
+        tallest = max(width for _, _, width, _, _, _, _ in items)
         y += tallest + devices.BAR_GAP + devices.BAR_HEIGHT + 0.4
         above.bottom = y
         y += above.height + 0.4
@@ -158,12 +168,14 @@ def draw(layout):
             low, high = spans.get((id(below), tap_net), (x, x))
             spans[(id(below), tap_net)] = (min(low, x), max(high, x))
         if kind.startswith("pfet"):
-            tallest = max(width for _, _, width, _, _, _ in items)
+            tallest = max(width for _, _, width, _, _, _, _ in items)
             cell.box(devices.NWELL, LEFT - 1.2 - devices.WELL_ENCLOSURE, tap_y - devices.WELL_ENCLOSURE,
                      right + 1.2 + devices.WELL_ENCLOSURE, row_y + tallest + devices.WELL_ENCLOSURE)
-        for entry, kind, width, length, nets, x in items:
-            device = cell.mos(kind, x, row_y, width, length)
-            for terminal, net, channel in (("sd0", nets[0], below), ("gate", nets[1], above), ("sd1", nets[2], below)):
+        for entry, kind, width, length, nets, x, fingers in items:
+            device = cell.mos(kind, x, row_y, width, length, fingers=fingers)
+            terminals = [("gate", nets[1], above)]
+            terminals += [(f"sd{column}", nets[0] if column % 2 == 0 else nets[2], below) for column in range(fingers + 1)]
+            for terminal, net, channel in terminals:
                 box = device[terminal]
                 tx, ty = box.center
                 track = channel.y(net)
@@ -194,7 +206,10 @@ def draw(layout):
             where.setdefault(net, []).append(index)
     rank = {net: index for index, net in enumerate(CRITICAL)}
     spined = sorted((net for net in where if len(where[net]) > 1 or net in PORTS), key=lambda net: rank.get(net, len(CRITICAL)))
-    spine_x = {net: LEFT - 1.5 - number * SPINE_PITCH for number, net in enumerate(spined)}
+    spine_x, x = {}, LEFT - 1.5
+    for net in spined:
+        spine_x[net] = x
+        x -= 2 * SPINE_PITCH if net in rank else SPINE_PITCH
     left_edge = min(spine_x.values()) - 1.0
 
     # Tracks, with their ends at the spine and the capacitor
