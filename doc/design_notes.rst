@@ -145,14 +145,68 @@ Slicer delay over 0.35 us
    ========================================================= ===================== ==========
 
    The longer mirror was slower and the larger currents broke the 200 nA budget, so neither
-   was kept. With mismatch (offset bench, 30 samples) the kept design reaches 0.354, 0.414
-   and 0.354 us at worst, and the row ``slicer_delay`` is still missed.
+   was kept. With mismatch (offset bench, 30 samples) the kept design reached 0.354, 0.414
+   and 0.354 us at worst with the first cut's wire loads, and 0.293, 0.333 and 0.333 us
+   once the cell was drawn and those loads were removed. The drawn cell itself misses the
+   row (see the wire loads below).
 
 Built-in offset margin at ff_hot and high common mode
-   At VDD - 0.1 V and ff_hot the mean offset is 24.4 mV with a sigma of 6.3 mV, so the
-   mean less 3 sigma is 5.5 mV against 8 mV. A sits only 0.19 V below VDD there, which
-   leaves the A cascode 10 mV of drain voltage, and the class-AB devices then reach the
-   input with a gain of about 10. This is still open.
+   At VDD - 0.1 V and ff_hot the mean offset was 24.4 mV with a sigma of 6.3 mV, so the
+   mean less 3 sigma was 5.5 mV against 8 mV. A sits only 0.19 V below VDD there, which
+   leaves the A cascode 10 mV of drain voltage, and the class-AB devices reach the input
+   with a gain of about 10. Two more INP units on the NMOS side (8 against 2) raise the
+   mean there by about 10 mV, and the margin is now 19.1 mV. A standard-Vt lower half of
+   the VCN stack gave the sinks 25 mV more drain voltage at ss_cold and a faster step
+   there, but it raised this sigma to 8.5 mV, so it was not kept.
+
+Results on the schematic
+   The offset bench at 30 samples gives the figures below, with the schematic's wire loads
+   removed because the cell is drawn. Every row of the slicer is met on the schematic.
+
+   ========= ================== ================== ================== =============
+   corner    sigma low/mid/high mean low/mid/high  mean less 3 sigma  worst delay
+   ========= ================== ================== ================== =============
+   tt        4.7 / 2.8 / 4.3 mV 31.5 / 38.4 / 40.3 17.5 / 30.0 / 27.4 0.293 us
+   ss_cold   6.1 / 3.3 / 5.2 mV 27.5 / 32.9 / 34.2  9.3 / 23.0 / 18.5 0.333 us
+   ff_hot    4.5 / 3.4 / 5.2 mV 35.4 / 40.4 / 34.7 22.1 / 30.1 / 19.1 0.333 us
+   ========= ================== ================== ================== =============
+
+Wire loads of the drawn slicer
+   The first cut estimated 1 to 3 fF of wire on each net. The drawn cell puts 12 to 17 fF
+   on A, B and OAB, about 30 fF on X, Y and Z and 30 to 50 fF on the folded nodes and the
+   P tail (Magic, capacitance only). Extracted, the offset bench gives a worst delay of
+   1.01, 1.23 and 1.05 us (tt, ss_cold, ff_hot) and a mean less 3 sigma of 3.3 mV at
+   0.1 V and ss_cold, and the decode bench at tt and 0.3 V peak gives a gap-to-edge delay
+   of 1.46 us against 0.72 us on the schematic. Loads added one group at a time to the
+   schematic at ss_cold cost 210 ns for 15 fF on A and B, 155 ns for 25 fF on X, Y and Z
+   and 12 ns for 17 fF on OAB. With 5 to 10 fF on the output nodes the step still takes
+   0.44 to 0.60 us. The attempts, each a nominal step run on the extracted cell:
+
+   =================================================================== =====================
+   change                                                              tt / ss_cold / ff_hot
+   =================================================================== =====================
+   one track a net, all inter-row wires on met3 spines at the far left 0.97 / 1.09 / 1.03 us
+   signal nets on the tracks and spines nearest the devices, output    0.86 / 0.97 / 0.93 us
+   stage in rows of its own
+   wide output devices folded, output cascodes beside the output        0.84 / 1.01 / 0.89 us
+   stage, signal tracks between quiet ones
+   about three times the Schmitt stage's starved current               0.87 / 1.06 / n.a. us
+   low-Vt PMOS in the Y inverter                                        0.76 / 0.87 / 0.83 us
+   =================================================================== =====================
+
+   The starved current made no difference, because X follows OAB through the input NMOS.
+   The low-Vt inverter drew 0.38 to 0.99 pC an edge and 44 nA more at ff_hot, so it was
+   not kept. The row ``slicer_delay`` is missed on the extracted cell. The output stage
+   needs more current into A and B, or less swing on them, against loads of this size.
+
+Drawn slicer
+   The cell is drawn by layout/slicer.py in six rows: standard NMOS bias, the low-Vt NMOS
+   pair, the NMOS output stage, the PMOS output stage, the low-Vt PMOS pair and the PMOS
+   bias. Each pair is in common centroid with a dummy at each end, and the sinks are split
+   in halves placed ABBA. Each net has its own met1 track in the channel beside a row, met2
+   drops to it from every terminal, and nets that span rows meet on a met3 spine at the
+   left. The cell is clean in the KLayout and Magic decks and matches its schematic (80
+   devices, 37 nets after merging), with an area of 16,706 um2.
 
 Integrator and discriminator
 ----------------------------
