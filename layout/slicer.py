@@ -79,6 +79,7 @@ class Channel:
 
     def __init__(self):
         self.nets = []
+        self.spans = {}
         self.bottom = 0.0
 
     def add(self, net):
@@ -186,8 +187,7 @@ def draw(layout):
                 spans[(id(channel), net)] = (min(low, tx), max(high, tx))
         for channel in (below, above):
             for net in channel.nets:
-                low, high = spans.get((id(channel), net), (LEFT, LEFT))
-                channel.__dict__.setdefault("spans", {})[net] = (low, high)
+                channel.spans[net] = spans.get((id(channel), net), (LEFT, LEFT))
 
     # Ready capacitor at the right of the top channel
     top_plate, bottom_plate, cap_w, cap_l = netlist["XCY"]
@@ -214,10 +214,9 @@ def draw(layout):
 
     # Tracks, with their ends at the spine and the capacitor
     for channel in channels:
-        spans = channel.__dict__.get("spans", {})
         for net in channel.nets:
             y = channel.y(net)
-            low, high = spans.get(net, (cap_x, cap_x))
+            low, high = channel.spans.get(net, (cap_x, cap_x))
             if net in spine_x:
                 low = spine_x[net]
                 cell.via(spine_x[net], y, "met1", "met3")
@@ -231,7 +230,7 @@ def draw(layout):
         ys = [channels[index].y(net) for index in where[net]]
         cell.wire("met3", x, min(ys), x, max(ys) + (0.5 if len(ys) == 1 else 0), 0.3)
 
-    # Tie the top plate on met4 and the bottom plate on met3
+    # Tie both plates on met4
     y = last.y(top_plate)
     tx, ty = mim["top"].center
     cell.via(cap_ends[top_plate], y, "met1", "met4")
