@@ -171,6 +171,15 @@ Results on the schematic
    ff_hot    4.5 / 3.4 / 5.2 mV 35.4 / 40.4 / 34.7 22.1 / 30.1 / 19.1 0.333 us
    ========= ================== ================== ================== =============
 
+Supply current over 200 nA away from 0.1 V
+   With both pairs at 30 nA the slicer draws 185, 235 and 214 nA at tt with INP 50 mV
+   above INN at 0.1 V, VDD/2 and VDD - 0.1 V (schematic, nominal), against the 200 nA of
+   the block budget. The NMOS pair adds its tail and the same again through the top mirror
+   once it conducts. An NMOS tail of 20 nA gave 185, 218 and 196 nA. Halving the feeds of
+   the VGP, VGN, VCP and VCN lines as well gave 156, 187 and 164 nA, but the step from
+   balance then took 318, 334 and 328 ns (tt, ss_cold, ff_hot, nominal), which leaves no
+   room for mismatch under 0.35 us, so neither was kept. This is still open.
+
 Wire loads of the drawn slicer
    The first cut estimated 1 to 3 fF of wire on each net. The drawn cell puts 12 to 17 fF
    on A, B and OAB, about 30 fF on X, Y and Z and 30 to 50 fF on the folded nodes and the
