@@ -186,7 +186,9 @@ Wire loads of the drawn slicer
    P tail (Magic, capacitance only). Extracted, the offset bench gives a worst delay of
    1.01, 1.23 and 1.05 us (tt, ss_cold, ff_hot) and a mean less 3 sigma of 3.3 mV at
    0.1 V and ss_cold, and the decode bench at tt and 0.3 V peak gives a gap-to-edge delay
-   of 1.46 us against 0.72 us on the schematic. Loads added one group at a time to the
+   of 1.46 us against 0.72 us on the schematic. Every clock edge then comes more than 1 us
+   after its gap, so the start-up bench finds no correct first edge at tt (999 us for both
+   figures). Loads added one group at a time to the
    schematic at ss_cold cost 210 ns for 15 fF on A and B, 155 ns for 25 fF on X, Y and Z
    and 12 ns for 17 fF on OAB. With 5 to 10 fF on the output nodes the step still takes
    0.44 to 0.60 us. The attempts, each a nominal step run on the extracted cell:
@@ -201,11 +203,14 @@ Wire loads of the drawn slicer
    stage, signal tracks between quiet ones
    about three times the Schmitt stage's starved current               0.87 / 1.06 / n.a. us
    low-Vt PMOS in the Y inverter                                        0.76 / 0.87 / 0.83 us
+   P tail and sinks doubled                                             0.68 / 0.80 / 0.65 us
    =================================================================== =====================
 
    The starved current made no difference, because X follows OAB through the input NMOS.
    The low-Vt inverter drew 0.38 to 0.99 pC an edge and 44 nA more at ff_hot, so it was
-   not kept. The row ``slicer_delay`` is missed on the extracted cell. The output stage
+   not kept. Doubling the P tail and the sinks raised the supply current to 276 nA at tt and
+   still left twice the delay, so it was not kept either. The row ``slicer_delay`` is missed
+   on the extracted cell. The output stage
    needs more current into A and B, or less swing on them, against loads of this size.
 
 Drawn slicer
