@@ -17,20 +17,41 @@ P_PAIR = ["dummy:pfet_01v8_lvt:4:4", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7", "XM
 ROWS = [
     ["XMS9.1", "XMS10.1", "XMS10.2", "XMS9.2", "XMB1", "XMB3", "XMB18", "XMB0", "XMB2", "XMB4", "XMB5", "XMH1",
      "XMK4", "XMK5", "XMY2", "XMY4", "XMY7"],
-    ["XMS7", "XMS6"] + N_PAIR + ["XMB15", "XMB16", "XMB11", "XMB17"],
-    ["XMS8", "XMO2", "XMA2", "XMK2", "XMK1", "XMC2", "XMK3", "XMW1", "XMT1", "XMT2", "XMT3", "XMT7", "XMD1", "XMD3"],
-    ["XMS4", "XMO1", "XMA1", "XMC3", "XMC1", "XMT5", "XMK6", "XMW2", "XMT4", "XMT6", "XMD2", "XMD4", "XMD5", "XMK12",
-     "XMT8"],
-    ["XMS3", "XMS5"] + P_PAIR,
-    ["XMS1", "XMS2", "XMK7", "XMH2", "XMK8", "XMK9", "XMK10", "XMY3", "XMY5", "XMY6", "XMY1", "XMB7", "XMB8",
-     "XMB6", "XMB19", "XMB9", "XMB10", "XMB13", "XMB14", "XMB12"],
+    N_PAIR + ["XMB15", "XMB16", "XMB11", "XMB17"],
+    ["XMS7", "XMS6", "riser", "XMA2", "XMS8", "XMC2", "XMK3", "XMO2", "XMK2", "XMW1", "XMT1", "XMT7", "XMT3",
+     "XMD1", "XMD3", "XMK1", "XMT2"],
+    ["XMS1", "XMS2", "XMK7", "XMS3", "XMS5", "riser", "XMS4", "XMA1", "XMC3", "XMO1", "XMK6", "XMW2", "XMC1",
+     "XMT4", "XMK12", "XMT8", "XMT6", "XMD2", "XMD4", "XMD5", "XMT5"],
+    P_PAIR,
+    ["XMH2", "XMK8", "XMK9", "XMK10", "XMY3", "XMY5", "XMY6", "XMY1", "XMB7", "XMB8", "XMB6", "XMB19", "XMB9",
+     "XMB10", "XMB13", "XMB14", "XMB12"],
 ]
+OUTPUT_ROWS = (2, 3)
+
+# The output stage's nanoampere nets are strapped by hand: each has its own met1 strap
+# beside the two output rows, and the straps of one net meet on a met2 riser in the
+# column between the mirror branch and the output devices. Riser offsets are from the
+# column's left edge, with A and B nearest the output devices.
+STRAPPED = ["a", "b", "oab", "x", "y", "z", "ml", "bl"]
+RISER_X = {"ml": 0.4, "bl": 0.9, "z": 1.4, "y": 1.9, "x": 2.4, "oab": 2.9, "b": 3.4, "a": 3.9}
+RISER_COLUMN = 4.3
+
+
+def between_rows(index, terminal, net, fingers, length):
+    """True where a strapped terminal of an output row joins the channel between the two rows."""
+    if index not in OUTPUT_ROWS or net not in STRAPPED:
+        return False
+    # Short gates leave no room for a met2 drop beside the gate via.
+    if fingers > 1 or length < 0.3:
+        return False
+    return (index == OUTPUT_ROWS[0]) == terminal.startswith("sd")
+
 # Nets that carry the signal get the tracks and spines nearest the devices.
 CRITICAL = ["a", "b", "oab", "ml", "bl", "blf", "brf", "tlf", "trf", "x", "y", "z", "sn", "sp", "tailp", "tailn",
             "OUT", "INP", "INN"]
 SPLIT = {"XMS9": 2, "XMS10": 2}
 # Wide devices of the output rows are folded, so those rows and their wires stay short.
-FINGERS = {"XMS8": 2, "XMT2": 4, "XMT5": 4, "XMD3": 2, "XMD4": 4, "XMD5": 4}
+FINGERS = {"XMT2": 4, "XMT5": 4, "XMD3": 2, "XMD4": 4, "XMD5": 4}
 
 DIFF_GAP = 0.38
 KIND_GAP = 0.8
@@ -89,7 +110,8 @@ class Channel:
     def order(self, row_above):
         """Put the signal nets on the tracks next to the row, each between two quiet nets where it can."""
         rank = {net: index for index, net in enumerate(CRITICAL)}
-        signal = sorted((net for net in self.nets if net in rank), key=rank.get)
+        strapped = [net for net in STRAPPED if net in self.nets]
+        signal = strapped + sorted((net for net in self.nets if net in rank and net not in STRAPPED), key=rank.get)
         quiet = [net for net in self.nets if net not in rank]
         nets = []
         while signal or quiet:
@@ -109,28 +131,50 @@ class Channel:
 
 def draw(layout):
     netlist = read_netlist(NETLIST)
-    used = [entry.split(".")[0] for row in ROWS for entry in row if not entry.startswith("dummy:")]
+    used = [entry.split(".")[0] for row in ROWS for entry in row if entry.startswith("XM")]
     missing = sorted(set(name for name in netlist if name.startswith("XM")) - set(used))
     if missing or len(used) != len(set(used)) + sum(count - 1 for count in SPLIT.values()):
         raise ValueError(f"rows and schematic disagree: missing {missing}")
     cell = devices.Cell(layout, "slicer")
 
+    # Line up the riser column of the output rows
+    # The mirror branch of each row ends at the column, so its straps stay short.
+    column, branch = 0.0, {}
+    for index in OUTPUT_ROWS:
+        x, previous = LEFT, None
+        for entry in ROWS[index][:ROWS[index].index("riser")]:
+            kind, width, length, nets, fingers = expand(entry, netlist)
+            if previous is not None:
+                x += DIFF_GAP if kind == previous else KIND_GAP
+            x += (fingers + 1) * devices.SD_WIDTH + fingers * length
+            previous = kind
+        branch[index] = x - LEFT
+        column = max(column, x + 0.4)
+
     # Plan rows and channels
     plans = []
-    for row in ROWS:
+    for index, row in enumerate(ROWS):
         x, previous, items = LEFT, None, []
+        if index in OUTPUT_ROWS:
+            x = column - 0.4 - branch[index]
         for entry in row:
+            if entry == "riser":
+                x, previous = column + RISER_COLUMN, None
+                continue
             kind, width, length, nets, fingers = expand(entry, netlist)
+            if index not in OUTPUT_ROWS and set(nets) & set(STRAPPED):
+                raise ValueError(f"{entry} carries a strapped net outside the output rows")
             if previous is not None:
                 x += DIFF_GAP if kind == previous else KIND_GAP
             items.append((entry, kind, width / fingers, length, nets, x, fingers))
             x += (fingers + 1) * devices.SD_WIDTH + fingers * length
             previous = kind
         below, above = Channel(), Channel()
-        for _, kind, _, _, nets, _, _ in items:
-            below.add(nets[0])
-            below.add(nets[2])
-            above.add(nets[1])
+        for _, kind, _, length, nets, _, fingers in items:
+            for terminal, net, channel in (("sd0", nets[0], below), ("sd1", nets[2], below), ("gate", nets[1], above)):
+                if between_rows(index, terminal, net, fingers, length):
+                    channel = above if channel is below else below
+                channel.add(net)
         tap_net = "VDD" if items[0][1].startswith("pfet") else "VSS"
         below.add(tap_net)
         below.order(row_above=True)
@@ -156,7 +200,8 @@ def draw(layout):
 
     # Draw devices, taps and the vertical met2 stubs to their tracks
     channels = []
-    for items, below, above, tap_net, right, tap_y, row_y in placed:
+    drops, stubs = {}, []
+    for index, (items, below, above, tap_net, right, tap_y, row_y) in enumerate(placed):
         channels.extend([below, above])
         kind = items[0][1]
         tap = cell.tap("n" if kind.startswith("pfet") else "p", LEFT - 1.2, tap_y, right - LEFT + 2.4)
@@ -177,12 +222,16 @@ def draw(layout):
             terminals = [("gate", nets[1], above)]
             terminals += [(f"sd{column}", nets[0] if column % 2 == 0 else nets[2], below) for column in range(fingers + 1)]
             for terminal, net, channel in terminals:
+                if between_rows(index, terminal, net, fingers, length):
+                    channel = above if channel is below else below
                 box = device[terminal]
                 tx, ty = box.center
                 track = channel.y(net)
                 cell.via(tx, ty, "met1", "met2")
                 cell.wire("met2", tx, ty, tx, track)
+                stubs.append((tx, min(ty, track), max(ty, track), net))
                 cell.via(tx, track, "met1", "met2")
+                drops.setdefault((id(channel), net), []).append(tx)
                 low, high = spans.get((id(channel), net), (tx, tx))
                 spans[(id(channel), net)] = (min(low, tx), max(high, tx))
         for channel in (below, above):
@@ -205,7 +254,8 @@ def draw(layout):
         for net in channel.nets:
             where.setdefault(net, []).append(index)
     rank = {net: index for index, net in enumerate(CRITICAL)}
-    spined = sorted((net for net in where if len(where[net]) > 1 or net in PORTS), key=lambda net: rank.get(net, len(CRITICAL)))
+    spined = sorted((net for net in where if net not in STRAPPED and (len(where[net]) > 1 or net in PORTS)),
+                    key=lambda net: rank.get(net, len(CRITICAL)))
     spine_x, x = {}, LEFT - 1.5
     for net in spined:
         spine_x[net] = x
@@ -215,6 +265,8 @@ def draw(layout):
     # Tracks, with their ends at the spine and the capacitor
     for channel in channels:
         for net in channel.nets:
+            if net in STRAPPED:
+                continue
             y = channel.y(net)
             low, high = channel.spans.get(net, (cap_x, cap_x))
             if net in spine_x:
@@ -229,6 +281,36 @@ def draw(layout):
     for net, x in spine_x.items():
         ys = [channels[index].y(net) for index in where[net]]
         cell.wire("met3", x, min(ys), x, max(ys) + (0.5 if len(ys) == 1 else 0), 0.3)
+
+    # Strap the output nets and join them on their risers
+    for net in STRAPPED:
+        riser = column + RISER_X[net]
+        lanes = [channel.y(net) for channel in channels if net in channel.spans]
+        for channel in channels:
+            if net not in channel.spans:
+                continue
+            y = channel.y(net)
+            low, high = channel.spans[net]
+            if len(lanes) > 1:
+                low, high = min(low, riser), max(high, riser)
+                cell.via(riser, y, "met1", "met2")
+            if high - low < 0.5:
+                high = low + 0.5
+            cell.wire("met1", low, y, high, y, TRACK_WIDTH)
+
+            # Fill between close drops of one net, so their pads leave no notch
+            xs = sorted(drops.get((id(channel), net), []))
+            for left, right in zip(xs, xs[1:]):
+                if right - left < 0.6:
+                    cell.box(devices.MET1, left, y - 0.16, right, y + 0.16)
+                    crossing = [stub for stub in stubs if stub[3] != net and left - 0.4 < stub[0] < right + 0.4
+                                and stub[1] < y + 0.4 and stub[2] > y - 0.4]
+                    if crossing:
+                        print(f"warning: {net} drops at {left:.2f} and {right:.2f} straddle {crossing}")
+                    else:
+                        cell.box(devices.MET2, left, y - 0.16, right, y + 0.16)
+        if len(lanes) > 1:
+            cell.wire("met2", riser, min(lanes), riser, max(lanes))
 
     # Tie both plates on met4
     y = last.y(top_plate)
