@@ -36,19 +36,24 @@ STRAPPED = ["a", "b", "oab", "x", "y", "z", "ml", "bl"]
 RISER_X = {"ml": 0.4, "bl": 0.9, "z": 1.4, "y": 1.9, "x": 2.4, "oab": 2.9, "b": 3.4, "a": 3.9}
 RISER_COLUMN = 4.3
 
+# Nets that swing against each other never share a boundary, because a full-swing edge
+# coupled into OAB or B kicks the slow node back and OUT chatters at the trip.
+STRAP_ORDER = ["a", "b", "ml", "oab", "bl", "x", "y", "z"]
+OPPOSITE = {("a", "oab"), ("b", "oab"), ("ml", "oab"), ("oab", "x"), ("bl", "x"), ("x", "y"), ("y", "z")}
 
-def between_rows(index, terminal, net, fingers, length):
+
+def between_rows(index, terminal, nets, fingers, length):
     """True where a strapped terminal of an output row joins the channel between the two rows."""
-    if index not in OUTPUT_ROWS or net not in STRAPPED:
+    net = nets[1] if terminal == "gate" else nets[0] if terminal == "sd0" else nets[2]
+    if index not in OUTPUT_ROWS or net not in STRAPPED or fingers > 1 or length < 0.3:
         return False
     # Short gates leave no room for a met2 drop beside the gate via.
-    if fingers > 1 or length < 0.3:
-        return False
     return (index == OUTPUT_ROWS[0]) == terminal.startswith("sd")
+
 
 # Nets that carry the signal get the tracks and spines nearest the devices.
 CRITICAL = ["a", "b", "oab", "ml", "bl", "blf", "brf", "tlf", "trf", "x", "y", "z", "sn", "sp", "tailp", "tailn",
-            "OUT", "INP", "INN"]
+            "INP", "INN"]
 SPLIT = {"XMS9": 2, "XMS10": 2}
 # Wide devices of the output rows are folded, so those rows and their wires stay short.
 FINGERS = {"XMT2": 4, "XMT5": 4, "XMD3": 2, "XMD4": 4, "XMD5": 4}
@@ -110,15 +115,29 @@ class Channel:
     def order(self, row_above):
         """Put the signal nets on the tracks next to the row, each between two quiet nets where it can."""
         rank = {net: index for index, net in enumerate(CRITICAL)}
-        strapped = [net for net in STRAPPED if net in self.nets]
-        signal = strapped + sorted((net for net in self.nets if net in rank and net not in STRAPPED), key=rank.get)
+        signal = sorted((net for net in self.nets if net in rank and net not in STRAPPED), key=rank.get)
         quiet = [net for net in self.nets if net not in rank]
+
+        # Strap nets next to the row, with a quiet track or an empty lane between opposite swings
         nets = []
+        for net in (net for net in STRAP_ORDER if net in self.nets):
+            if nets and (nets[-1], net) in OPPOSITE:
+                nets.append(quiet.pop(0) if quiet else "")
+            nets.append(net)
         while signal or quiet:
             if quiet:
                 nets.append(quiet.pop(0))
             if signal:
                 nets.append(signal.pop(0))
+
+        # Keep OUT on the far side behind a supply track, off the folded nodes
+        if "OUT" in nets:
+            nets.remove("OUT")
+            for supply in ("VSS", "VDD"):
+                if supply in nets:
+                    nets.remove(supply)
+                    nets.append(supply)
+            nets.append("OUT")
         self.nets = nets[::-1] if row_above else nets
 
     @property
@@ -172,7 +191,7 @@ def draw(layout):
         below, above = Channel(), Channel()
         for _, kind, _, length, nets, _, fingers in items:
             for terminal, net, channel in (("sd0", nets[0], below), ("sd1", nets[2], below), ("gate", nets[1], above)):
-                if between_rows(index, terminal, net, fingers, length):
+                if between_rows(index, terminal, nets, fingers, length):
                     channel = above if channel is below else below
                 channel.add(net)
         tap_net = "VDD" if items[0][1].startswith("pfet") else "VSS"
@@ -222,7 +241,7 @@ def draw(layout):
             terminals = [("gate", nets[1], above)]
             terminals += [(f"sd{column}", nets[0] if column % 2 == 0 else nets[2], below) for column in range(fingers + 1)]
             for terminal, net, channel in terminals:
-                if between_rows(index, terminal, net, fingers, length):
+                if between_rows(index, terminal if terminal == "gate" else f"sd{int(terminal[2:]) % 2}", nets, fingers, length):
                     channel = above if channel is below else below
                 box = device[terminal]
                 tx, ty = box.center
@@ -251,7 +270,7 @@ def draw(layout):
     # Spines on met3 for nets that run in more than one channel
     where = {}
     for index, channel in enumerate(channels):
-        for net in channel.nets:
+        for net in filter(None, channel.nets):
             where.setdefault(net, []).append(index)
     rank = {net: index for index, net in enumerate(CRITICAL)}
     spined = sorted((net for net in where if net not in STRAPPED and (len(where[net]) > 1 or net in PORTS)),
@@ -265,7 +284,7 @@ def draw(layout):
     # Tracks, with their ends at the spine and the capacitor
     for channel in channels:
         for net in channel.nets:
-            if net in STRAPPED:
+            if not net or net in STRAPPED:
                 continue
             y = channel.y(net)
             low, high = channel.spans.get(net, (cap_x, cap_x))
