@@ -18,10 +18,10 @@ ROWS = [
     ["XMS9.1", "XMS10.1", "XMS10.2", "XMS9.2", "XMB1", "XMB3", "XMB18", "XMB0", "XMB2", "XMB4", "XMB5", "XMH1",
      "XMK4", "XMK5", "XMY2", "XMY4", "XMY7"],
     N_PAIR + ["XMB15", "XMB16", "XMB11", "XMB17"],
-    ["XMS7", "XMS6", "riser", "XMA2", "XMS8", "XMC2", "XMK3", "XMO2", "XMK2", "XMW1", "XMT1", "XMT7", "XMT3",
+    ["XMS7", "XMS6", "riser", "XMA2", "XMS8", "XMC2", "XMK3", "XMO2", "XMK2", "XMW1", "schmitt", "XMT1", "XMT7", "XMT3",
      "XMD1", "XMD3", "XMK1", "XMT2"],
     ["XMS1", "XMS2", "XMK7", "XMS3", "XMS5", "riser", "XMS4", "XMA1", "XMC3", "XMO1", "XMK6", "XMW2", "XMC1",
-     "XMT4", "XMK12", "XMT8", "XMT6", "XMD2", "XMD4", "XMD5", "XMT5"],
+     "schmitt",     "XMT4", "XMK12", "XMT8", "XMT6", "XMD2", "XMD4", "XMD5", "XMT5"],
     P_PAIR,
     ["XMH2", "XMK8", "XMK9", "XMK10", "XMY3", "XMY5", "XMY6", "XMY1", "XMB7", "XMB8", "XMB6", "XMB19", "XMB9",
      "XMB10", "XMB13", "XMB14", "XMB12"],
@@ -29,12 +29,13 @@ ROWS = [
 OUTPUT_ROWS = (2, 3)
 
 # The output stage's nanoampere nets are strapped by hand: each has its own met1 strap
-# beside the two output rows, and the straps of one net meet on a met2 riser in the
-# column between the mirror branch and the output devices. Riser offsets are from the
-# column's left edge, with A and B nearest the output devices.
+# beside the two output rows, and the straps of one net meet on a met2 riser. The
+# class-AB nets rise in the column between the mirror branch and the output devices,
+# and the Schmitt and buffer nets in a column just before their devices. Riser offsets
+# are from each column's left edge.
 STRAPPED = ["a", "b", "oab", "x", "y", "z", "ml", "bl"]
-RISER_X = {"ml": 0.4, "bl": 0.9, "z": 1.4, "y": 1.9, "x": 2.4, "oab": 2.9, "b": 3.4, "a": 3.9}
-RISER_COLUMN = 4.3
+RISER_X = {"ml": 0.4, "bl": 0.9, "oab": 1.4, "b": 1.9, "a": 2.4, "z": 0.4, "y": 0.9, "x": 1.4}
+RISER_COLUMN = {"riser": 2.8, "schmitt": 1.8}
 
 # Nets that swing against each other never share a boundary, because a full-swing edge
 # coupled into OAB or B kicks the slow node back and OUT chatters at the trip.
@@ -170,6 +171,19 @@ def draw(layout):
         branch[index] = x - LEFT
         column = max(column, x + 0.4)
 
+    # Line up the Schmitt column after the output devices
+    columns = {"riser": column, "schmitt": 0.0}
+    for index in OUTPUT_ROWS:
+        x, previous = column + RISER_COLUMN["riser"], None
+        row = ROWS[index]
+        for entry in row[row.index("riser") + 1:row.index("schmitt")]:
+            kind, width, length, nets, fingers = expand(entry, netlist)
+            if previous is not None:
+                x += DIFF_GAP if kind == previous else KIND_GAP
+            x += (fingers + 1) * devices.SD_WIDTH + fingers * length
+            previous = kind
+        columns["schmitt"] = max(columns["schmitt"], x + 0.4)
+
     # Plan rows and channels
     plans = []
     for index, row in enumerate(ROWS):
@@ -177,8 +191,8 @@ def draw(layout):
         if index in OUTPUT_ROWS:
             x = column - 0.4 - branch[index]
         for entry in row:
-            if entry == "riser":
-                x, previous = column + RISER_COLUMN, None
+            if entry in columns:
+                x, previous = columns[entry] + RISER_COLUMN[entry], None
                 continue
             kind, width, length, nets, fingers = expand(entry, netlist)
             if index not in OUTPUT_ROWS and set(nets) & set(STRAPPED):
@@ -303,7 +317,7 @@ def draw(layout):
 
     # Strap the output nets and join them on their risers
     for net in STRAPPED:
-        riser = column + RISER_X[net]
+        riser = columns["schmitt" if net in ("x", "y", "z") else "riser"] + RISER_X[net]
         lanes = [channel.y(net) for channel in channels if net in channel.spans]
         for channel in channels:
             if net not in channel.spans:
