@@ -52,6 +52,9 @@ def between_rows(index, terminal, nets, fingers, length):
     return (index == OUTPUT_ROWS[0]) == terminal.startswith("sd")
 
 
+# Folded nodes and tails take their spines beside their devices, not at the left.
+LOCAL_SPINES = ["brf", "blf", "tlf", "trf", "tailp", "tailn"]
+
 # Nets that carry the signal get the tracks and spines nearest the devices.
 CRITICAL = ["a", "b", "oab", "ml", "bl", "blf", "brf", "tlf", "trf", "x", "y", "z", "sn", "sp", "tailp", "tailn",
             "INP", "INN"]
@@ -295,6 +298,23 @@ def draw(layout):
         x -= 2 * SPINE_PITCH if net in rank else SPINE_PITCH
     left_edge = min(spine_x.values()) - 1.0
 
+    # Move the folded and tail spines next to their devices
+    # Each starts at the middle of its tracks and steps right until its vias clear every
+    # other net's drop and riser.
+    blocked = [(x, low, high) for x, low, high, net in stubs]
+    blocked += [(columns["schmitt" if net in ("x", "y", "z") else "riser"] + RISER_X[net], -1e9, 1e9) for net in STRAPPED]
+    for net in LOCAL_SPINES:
+        ys = [channels[index].y(net) for index in where[net]]
+        spans = [channels[index].spans[net] for index in where[net]]
+        x = devices.snap(sorted(0.5 * (low + high) for low, high in spans)[len(spans) // 2])
+        while any(abs(x - other) < 0.55 and low < y + 0.4 and high > y - 0.4
+                  for other, low, high in blocked for y in ys):
+            x = devices.snap(x + 0.1)
+        spine_x[net] = x
+        blocked.append((x, min(ys) - 1.0, max(ys) + 1.0))
+        blocked.append((x - 0.4, min(ys) - 1.0, max(ys) + 1.0))
+        blocked.append((x + 0.4, min(ys) - 1.0, max(ys) + 1.0))
+
     # Tracks, with their ends at the spine and the capacitor
     for channel in channels:
         for net in channel.nets:
@@ -303,7 +323,7 @@ def draw(layout):
             y = channel.y(net)
             low, high = channel.spans.get(net, (cap_x, cap_x))
             if net in spine_x:
-                low = spine_x[net]
+                low, high = min(low, spine_x[net]), max(high, spine_x[net])
                 cell.via(spine_x[net], y, "met1", "met3")
             if channel is last and net in cap_ends:
                 high = cap_ends[net]
