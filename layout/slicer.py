@@ -43,13 +43,19 @@ STRAP_ORDER = ["a", "b", "ml", "oab", "bl", "x", "y", "z"]
 OPPOSITE = {("a", "oab"), ("b", "oab"), ("ml", "oab"), ("oab", "x"), ("bl", "x"), ("x", "y"), ("y", "z")}
 
 
-def between_rows(index, terminal, nets, fingers, length):
-    """True where a strapped terminal of an output row joins the channel between the two rows."""
-    net = nets[1] if terminal == "gate" else nets[0] if terminal == "sd0" else nets[2]
-    if index not in OUTPUT_ROWS or net not in STRAPPED or fingers > 1 or length < 0.3:
+def between_rows(index, terminal, net, fingers, length):
+    """True where a terminal of an output row leaves on the other side from usual.
+
+    Strapped nets join the channels between the two output rows and every other net the
+    channels outside them, so the rows sit close together.
+    """
+    if index not in OUTPUT_ROWS:
         return False
+    inner = "above" if index == OUTPUT_ROWS[0] else "below"
+    usual = "above" if terminal == "gate" else "below"
+    wanted = inner if net in STRAPPED else ("below" if inner == "above" else "above")
     # Short gates leave no room for a met2 drop beside the gate via.
-    return (index == OUTPUT_ROWS[0]) == terminal.startswith("sd")
+    return wanted != usual and fingers == 1 and length >= 0.5
 
 
 # Folded nodes and tails take their spines beside their devices, not at the left.
@@ -208,7 +214,7 @@ def draw(layout):
         below, above = Channel(), Channel()
         for _, kind, _, length, nets, _, fingers in items:
             for terminal, net, channel in (("sd0", nets[0], below), ("sd1", nets[2], below), ("gate", nets[1], above)):
-                if between_rows(index, terminal, nets, fingers, length):
+                if between_rows(index, terminal, net, fingers, length):
                     channel = above if channel is below else below
                 channel.add(net)
         tap_net = "VDD" if items[0][1].startswith("pfet") else "VSS"
@@ -258,7 +264,7 @@ def draw(layout):
             terminals = [("gate", nets[1], above)]
             terminals += [(f"sd{column}", nets[0] if column % 2 == 0 else nets[2], below) for column in range(fingers + 1)]
             for terminal, net, channel in terminals:
-                if between_rows(index, terminal if terminal == "gate" else f"sd{int(terminal[2:]) % 2}", nets, fingers, length):
+                if between_rows(index, terminal, net, fingers, length):
                     channel = above if channel is below else below
                 box = device[terminal]
                 tx, ty = box.center
