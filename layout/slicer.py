@@ -34,8 +34,8 @@ OUTPUT_ROWS = (2, 3)
 # and the Schmitt and buffer nets in a column just before their devices. Riser offsets
 # are from each column's left edge.
 STRAPPED = ["a", "b", "oab", "x", "y", "z", "ml", "bl"]
-RISER_X = {"ml": 0.4, "bl": 0.9, "oab": 1.4, "b": 1.9, "a": 2.4, "z": 0.4, "y": 0.9, "x": 1.4}
-RISER_COLUMN = {"riser": 2.8, "schmitt": 1.8}
+RISER_X = {"ml": 0.4, "bl": 0.9, "oab": 1.6, "b": 2.6, "a": 3.6, "z": 0.4, "y": 1.4, "x": 2.4}
+RISER_COLUMN = {"riser": 4.0, "schmitt": 2.8}
 
 # Nets that swing against each other never share a boundary, because a full-swing edge
 # coupled into OAB or B kicks the slow node back and OUT chatters at the trip.
