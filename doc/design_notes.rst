@@ -254,8 +254,119 @@ Built-in offset lost with long NMOS units
 Leaky parking switches at ff_hot
    Low-Vt switches on the nanoampere nodes leaked enough at ff_hot to dominate the offset
    (sigma 178 mV at 0.1 V, one sample with no edge). They are now high-Vt PMOS or
-   standard-Vt NMOS. The sigma at ff_hot and 0.1 V is still 11.8 mV, because the bottom
-   cascodes run near triode there.
+   standard-Vt NMOS. The sigma at ff_hot and 0.1 V was still 11.8 mV after this fix (see
+   the next note).
+
+PMOS pair in triode at ff_hot
+   At 0.1 V common mode and ff_hot the PMOS pair kept only 31 mV between its tail (0.198 V)
+   and the folded nodes (0.167 V), so the pair sat in triode and the cascode and output
+   devices showed through. The sigma was 11.8 mV in the offset bench (30 samples). The
+   pair's wells now go to VDD, and the body effect lifts the tail to 0.48 V there. A
+   sensitivity run (each gate moved by 1 mV, weighted by the kit's Pelgrom figures) fell
+   from 13.2 to 5.2 mV, and the offset bench now gives 3.9 mV.
+
+Kick loop removed
+   The two detectors on OAB that kicked A and B through 1 um plates loaded both nodes, and
+   the slicer was faster without them: 249, 274 and 249 ns against 329, 404 and 274 ns
+   for a 100 mV step from balance at tt, ss_cold and ff_hot (nominal, no mismatch). Without
+   the kick OAB rose in 97 ns at ff_hot and the buffer drew 0.87 pC an edge, so a
+   current-starved Schmitt stage now squares OAB. At 80 nA it added 100 to 160 ns, because
+   X fell slowly into a high-Vt inverter. At about 0.3 uA, with a standard-Vt PMOS in the
+   next inverter, it adds 20 to 40 ns and the edge charge is 41 to 135 fC.
+
+Slicer delay over 0.35 us
+   The 100 mV step from balance at 0.1 V common mode took 389, 403 and 514 ns on the first
+   cut (tt, ss_cold, ff_hot, nominal). The time goes into slewing A and B about 0.15 V from
+   their clamp levels on the INN half of the P tail current. The attempts, all nominal:
+
+   ========================================================= ===================== ==========
+   change                                                    tt / ss_cold / ff_hot supply, tt
+   ========================================================= ===================== ==========
+   first cut                                                 389 / 403 / 514 ns    138 nA
+   PMOS wells to VDD                                         329 / 404 / 274 ns    137 nA
+   tails from 20 to 30 nA, sinks from 25 to 37.5 nA          289 / 354 / 244 ns    174 nA
+   kick loop out, Schmitt stage, wider cascodes and B clamp  269 / 299 / 289 ns    172 nA
+   top mirror L = 20 um                                      309 / 344 / 339 ns    172 nA
+   tails of 40 nA and sinks of 50 nA                         249 / 279 / 259 ns    213 nA
+   ========================================================= ===================== ==========
+
+   The longer mirror was slower and the larger currents broke the 200 nA budget, so neither
+   was kept. With mismatch (offset bench, 30 samples) the kept design reached 0.354, 0.414
+   and 0.354 us at worst with the first cut's wire loads, and 0.293, 0.333 and 0.333 us
+   once the cell was drawn and those loads were removed. The drawn cell itself misses the
+   row (see the wire loads below).
+
+Built-in offset margin at ff_hot and high common mode
+   At VDD - 0.1 V and ff_hot the mean offset was 24.4 mV with a sigma of 6.3 mV, so the
+   mean less 3 sigma was 5.5 mV against 8 mV. A sits only 0.19 V below VDD there, which
+   leaves the A cascode 10 mV of drain voltage, and the class-AB devices reach the input
+   with a gain of about 10. Two more INP units on the NMOS side (8 against 2) raise the
+   mean there by about 10 mV, and the margin is now 19.1 mV. A standard-Vt lower half of
+   the VCN stack gave the sinks 25 mV more drain voltage at ss_cold and a faster step
+   there, but it raised this sigma to 8.5 mV, so it was not kept.
+
+Results on the schematic
+   The offset bench at 30 samples gives the figures below, with the schematic's wire loads
+   removed because the cell is drawn. Every row of the slicer is met on the schematic.
+
+   ========= ================== ================== ================== =============
+   corner    sigma low/mid/high mean low/mid/high  mean less 3 sigma  worst delay
+   ========= ================== ================== ================== =============
+   tt        4.7 / 2.8 / 4.3 mV 31.5 / 38.4 / 40.3 17.5 / 30.0 / 27.4 0.293 us
+   ss_cold   6.1 / 3.3 / 5.2 mV 27.5 / 32.9 / 34.2  9.3 / 23.0 / 18.5 0.333 us
+   ff_hot    4.5 / 3.4 / 5.2 mV 35.4 / 40.4 / 34.7 22.1 / 30.1 / 19.1 0.333 us
+   ========= ================== ================== ================== =============
+
+Supply current over 200 nA away from 0.1 V
+   With both pairs at 30 nA the slicer draws 185, 235 and 214 nA at tt with INP 50 mV
+   above INN at 0.1 V, VDD/2 and VDD - 0.1 V (schematic, nominal), against the 200 nA of
+   the block budget. The NMOS pair adds its tail and the same again through the top mirror
+   once it conducts. An NMOS tail of 20 nA gave 185, 218 and 196 nA. Halving the feeds of
+   the VGP, VGN, VCP and VCN lines as well gave 156, 187 and 164 nA, but the step from
+   balance then took 318, 334 and 328 ns (tt, ss_cold, ff_hot, nominal), which leaves no
+   room for mismatch under 0.35 us, so neither was kept. This is still open.
+
+Wire loads of the drawn slicer
+   The first cut estimated 1 to 3 fF of wire on each net. The drawn cell puts 12 to 17 fF
+   on A, B and OAB, about 30 fF on X, Y and Z and 30 to 50 fF on the folded nodes and the
+   P tail (Magic, capacitance only). Extracted, the offset bench gives a worst delay of
+   1.01, 1.23 and 1.05 us (tt, ss_cold, ff_hot) and a mean less 3 sigma of 3.3 mV at
+   0.1 V and ss_cold, and the decode bench at tt and 0.3 V peak gives a gap-to-edge delay
+   of 1.46 us against 0.72 us on the schematic. Every clock edge then comes more than 1 us
+   after its gap, so the start-up bench finds no correct first edge at tt (999 us for both
+   figures). Loads added one group at a time to the
+   schematic at ss_cold cost 210 ns for 15 fF on A and B, 155 ns for 25 fF on X, Y and Z
+   and 12 ns for 17 fF on OAB. With 5 to 10 fF on the output nodes the step still takes
+   0.44 to 0.60 us. The attempts, each a nominal step run on the extracted cell:
+
+   =================================================================== =====================
+   change                                                              tt / ss_cold / ff_hot
+   =================================================================== =====================
+   one track a net, all inter-row wires on met3 spines at the far left 0.97 / 1.09 / 1.03 us
+   signal nets on the tracks and spines nearest the devices, output    0.86 / 0.97 / 0.93 us
+   stage in rows of its own
+   wide output devices folded, output cascodes beside the output        0.84 / 1.01 / 0.89 us
+   stage, signal tracks between quiet ones
+   about three times the Schmitt stage's starved current               0.87 / 1.06 / n.a. us
+   low-Vt PMOS in the Y inverter                                        0.76 / 0.87 / 0.83 us
+   P tail and sinks doubled                                             0.68 / 0.80 / 0.65 us
+   =================================================================== =====================
+
+   The starved current made no difference, because X follows OAB through the input NMOS.
+   The low-Vt inverter drew 0.38 to 0.99 pC an edge and 44 nA more at ff_hot, so it was
+   not kept. Doubling the P tail and the sinks raised the supply current to 276 nA at tt and
+   still left twice the delay, so it was not kept either. The row ``slicer_delay`` is missed
+   on the extracted cell. The output stage
+   needs more current into A and B, or less swing on them, against loads of this size.
+
+Drawn slicer
+   The cell is drawn by layout/slicer.py in six rows: standard NMOS bias, the low-Vt NMOS
+   pair, the NMOS output stage, the PMOS output stage, the low-Vt PMOS pair and the PMOS
+   bias. Each pair is in common centroid with a dummy at each end, and the sinks are split
+   in halves placed ABBA. Each net has its own met1 track in the channel beside a row, met2
+   drops to it from every terminal, and nets that span rows meet on a met3 spine at the
+   left. The cell is clean in the KLayout and Magic decks and matches its schematic (80
+   devices, 37 nets after merging), with an area of 16,706 um2.
 
 Integrator and discriminator
 ----------------------------

@@ -1,0 +1,395 @@
+"""Slicer layout."""
+
+import re
+
+import devices
+
+NETLIST = "cells/slicer.spice"
+PORTS = ["INP", "INN", "OUT", "IB", "HOLD", "VDD", "VSS"]
+
+# Rows from the bottom, each device named as in the schematic.
+# NAME*2 draws the device as two parallel halves, whose parts are NAME.1 and NAME.2.
+# Dummies are "dummy:KIND:W:L", with every terminal on the bulk net.
+N_PAIR = ["dummy:nfet_01v8_lvt:2:2", "XMN1", "XMN2", "XMN3", "XMN7", "XMN4", "XMN5", "XMN8", "XMN6",
+          "XMN9", "XMN10", "dummy:nfet_01v8_lvt:2:2"]
+P_PAIR = ["dummy:pfet_01v8_lvt:4:4", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7", "XMP1", "XMP8", "XMP2",
+          "XMP9", "XMP10", "XMP11", "XMP12", "XMP13", "dummy:pfet_01v8_lvt:4:4"]
+ROWS = [
+    ["XMS9.1", "XMS10.1", "XMS10.2", "XMS9.2", "XMB1", "XMB3", "XMB18", "XMB0", "XMB2", "XMB4", "XMB5", "XMH1",
+     "XMK4", "XMK5", "XMY2", "XMY4", "XMY7"],
+    N_PAIR + ["XMB15", "XMB16", "XMB11", "XMB17"],
+    ["XMS7", "XMS6", "riser", "XMA2", "XMS8", "XMC2", "XMK3", "XMO2", "XMK2", "XMW1", "schmitt", "XMT1", "XMT7", "XMT3",
+     "XMD1", "XMD3", "XMK1", "XMT2"],
+    ["XMS1", "XMS2", "XMK7", "XMS3", "XMS5", "riser", "XMS4", "XMA1", "XMC3", "XMO1", "XMK6", "XMW2", "XMC1",
+     "schmitt",     "XMT4", "XMK12", "XMT8", "XMT6", "XMD2", "XMD4", "XMD5", "XMT5"],
+    P_PAIR,
+    ["XMH2", "XMK8", "XMK9", "XMK10", "XMY3", "XMY5", "XMY6", "XMY1", "XMB7", "XMB8", "XMB6", "XMB19", "XMB9",
+     "XMB10", "XMB13", "XMB14", "XMB12"],
+]
+OUTPUT_ROWS = (2, 3)
+
+# The output stage's nanoampere nets are strapped by hand: each has its own met1 strap
+# beside the two output rows, and the straps of one net meet on a met2 riser. The
+# class-AB nets rise in the column between the mirror branch and the output devices,
+# and the Schmitt and buffer nets in a column just before their devices. Riser offsets
+# are from each column's left edge.
+STRAPPED = ["a", "b", "oab", "x", "y", "z", "ml", "bl"]
+RISER_X = {"ml": 0.4, "bl": 0.9, "oab": 1.6, "b": 2.6, "a": 3.6, "z": 0.4, "y": 1.4, "x": 2.4}
+RISER_COLUMN = {"riser": 4.0, "schmitt": 2.8}
+
+# Nets that swing against each other never share a boundary, because a full-swing edge
+# coupled into OAB or B kicks the slow node back and OUT chatters at the trip.
+STRAP_ORDER = ["a", "b", "ml", "oab", "bl", "x", "y", "z"]
+OPPOSITE = {("a", "oab"), ("b", "oab"), ("ml", "oab"), ("oab", "x"), ("bl", "x"), ("x", "y"), ("y", "z")}
+
+
+def between_rows(index, terminal, net, fingers, length):
+    """True where a terminal of an output row leaves on the other side from usual.
+
+    Strapped nets join the channels between the two output rows and every other net the
+    channels outside them, so the rows sit close together.
+    """
+    if index not in OUTPUT_ROWS:
+        return False
+    inner = "above" if index == OUTPUT_ROWS[0] else "below"
+    usual = "above" if terminal == "gate" else "below"
+    wanted = inner if net in STRAPPED else ("below" if inner == "above" else "above")
+    # Short gates leave no room for a met2 drop beside the gate via.
+    return wanted != usual and fingers == 1 and length >= 0.5
+
+
+# Folded nodes and tails take their spines beside their devices, not at the left.
+LOCAL_SPINES = ["brf", "blf", "tlf", "trf", "tailp", "tailn"]
+
+# Nets that carry the signal get the tracks and spines nearest the devices.
+CRITICAL = ["a", "b", "oab", "ml", "bl", "blf", "brf", "tlf", "trf", "x", "y", "z", "sn", "sp", "tailp", "tailn",
+            "INP", "INN"]
+SPLIT = {"XMS9": 2, "XMS10": 2}
+# Wide devices of the output rows are folded, so those rows and their wires stay short.
+FINGERS = {"XMT2": 4, "XMT5": 4, "XMD3": 2, "XMD4": 4, "XMD5": 4}
+
+DIFF_GAP = 0.38
+KIND_GAP = 0.8
+TAP_GAP = 0.45
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.17
+CHANNEL_MARGIN = 0.6
+SPINE_PITCH = 0.9
+LEFT = 2.0
+
+
+def read_netlist(path):
+    """Devices of the slicer subcircuit: name to (drain, gate, source, bulk, kind, W, L)."""
+    found, inside = {}, False
+    for line in open(path):
+        if line.startswith(".subckt slicer "):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        if not inside:
+            continue
+        match = re.match(r"(XM\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+W=([\d.]+)\s+L=([\d.]+)", line)
+        if match:
+            name, drain, gate, source, bulk, kind, width, length = match.groups()
+            found[name] = (drain, gate, source, bulk, kind, float(width), float(length))
+        match = re.match(r"(XC\w+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", line)
+        if match:
+            name, top, bottom, width, length = match.groups()
+            found[name] = (top, bottom, float(width), float(length))
+    return found
+
+
+def expand(entry, netlist):
+    """Kind, W, L and the nets of sd0, gate and sd1 for one entry of a row."""
+    if entry.startswith("dummy:"):
+        _, kind, width, length = entry.split(":")
+        net = "VDD" if kind.startswith("pfet") else "VSS"
+        return kind, float(width), float(length), (net, net, net), 1
+    name = entry.split(".")[0]
+    drain, gate, source, _, kind, width, length = netlist[name]
+    return kind, width / SPLIT.get(name, 1), length, (source, gate, drain), FINGERS.get(name, 1)
+
+
+class Channel:
+    """Horizontal met1 tracks between two rows, one a net."""
+
+    def __init__(self):
+        self.nets = []
+        self.spans = {}
+        self.bottom = 0.0
+
+    def add(self, net):
+        if net not in self.nets:
+            self.nets.append(net)
+
+    def order(self, row_above):
+        """Put the signal nets on the tracks next to the row, each between two quiet nets where it can."""
+        rank = {net: index for index, net in enumerate(CRITICAL)}
+        signal = sorted((net for net in self.nets if net in rank and net not in STRAPPED), key=rank.get)
+        quiet = [net for net in self.nets if net not in rank]
+
+        # Strap nets next to the row, with a quiet track or an empty lane between opposite swings
+        nets = []
+        for net in (net for net in STRAP_ORDER if net in self.nets):
+            if nets and (nets[-1], net) in OPPOSITE:
+                nets.append(quiet.pop(0) if quiet else "")
+            nets.append(net)
+        while signal or quiet:
+            if quiet:
+                nets.append(quiet.pop(0))
+            if signal:
+                nets.append(signal.pop(0))
+
+        # Keep OUT on the far side behind a supply track, off the folded nodes
+        if "OUT" in nets:
+            nets.remove("OUT")
+            for supply in ("VSS", "VDD"):
+                if supply in nets:
+                    nets.remove(supply)
+                    nets.append(supply)
+            nets.append("OUT")
+        self.nets = nets[::-1] if row_above else nets
+
+    @property
+    def height(self):
+        return 2 * CHANNEL_MARGIN + max(0, len(self.nets) - 1) * TRACK_PITCH
+
+    def y(self, net):
+        return self.bottom + CHANNEL_MARGIN + self.nets.index(net) * TRACK_PITCH
+
+
+def draw(layout):
+    netlist = read_netlist(NETLIST)
+    used = [entry.split(".")[0] for row in ROWS for entry in row if entry.startswith("XM")]
+    missing = sorted(set(name for name in netlist if name.startswith("XM")) - set(used))
+    if missing or len(used) != len(set(used)) + sum(count - 1 for count in SPLIT.values()):
+        raise ValueError(f"rows and schematic disagree: missing {missing}")
+    cell = devices.Cell(layout, "slicer")
+
+    # Line up the riser column of the output rows
+    # The mirror branch of each row ends at the column, so its straps stay short.
+    column, branch = 0.0, {}
+    for index in OUTPUT_ROWS:
+        x, previous = LEFT, None
+        for entry in ROWS[index][:ROWS[index].index("riser")]:
+            kind, width, length, nets, fingers = expand(entry, netlist)
+            if previous is not None:
+                x += DIFF_GAP if kind == previous else KIND_GAP
+            x += (fingers + 1) * devices.SD_WIDTH + fingers * length
+            previous = kind
+        branch[index] = x - LEFT
+        column = max(column, x + 0.4)
+
+    # Line up the Schmitt column after the output devices
+    columns = {"riser": column, "schmitt": 0.0}
+    for index in OUTPUT_ROWS:
+        x, previous = column + RISER_COLUMN["riser"], None
+        row = ROWS[index]
+        for entry in row[row.index("riser") + 1:row.index("schmitt")]:
+            kind, width, length, nets, fingers = expand(entry, netlist)
+            if previous is not None:
+                x += DIFF_GAP if kind == previous else KIND_GAP
+            x += (fingers + 1) * devices.SD_WIDTH + fingers * length
+            previous = kind
+        columns["schmitt"] = max(columns["schmitt"], x + 0.4)
+
+    # Plan rows and channels
+    plans = []
+    for index, row in enumerate(ROWS):
+        x, previous, items = LEFT, None, []
+        if index in OUTPUT_ROWS:
+            x = column - 0.4 - branch[index]
+        for entry in row:
+            if entry in columns:
+                x, previous = columns[entry] + RISER_COLUMN[entry], None
+                continue
+            kind, width, length, nets, fingers = expand(entry, netlist)
+            if index not in OUTPUT_ROWS and set(nets) & set(STRAPPED):
+                raise ValueError(f"{entry} carries a strapped net outside the output rows")
+            if previous is not None:
+                x += DIFF_GAP if kind == previous else KIND_GAP
+            items.append((entry, kind, width / fingers, length, nets, x, fingers))
+            x += (fingers + 1) * devices.SD_WIDTH + fingers * length
+            previous = kind
+        below, above = Channel(), Channel()
+        for _, kind, _, length, nets, _, fingers in items:
+            for terminal, net, channel in (("sd0", nets[0], below), ("sd1", nets[2], below), ("gate", nets[1], above)):
+                if between_rows(index, terminal, net, fingers, length):
+                    channel = above if channel is below else below
+                channel.add(net)
+        tap_net = "VDD" if items[0][1].startswith("pfet") else "VSS"
+        below.add(tap_net)
+        below.order(row_above=True)
+        above.order(row_above=False)
+        plans.append((items, below, above, tap_net, x))
+
+    # Stack channels and rows from the bottom
+    y = 0.0
+    placed = []
+    for items, below, above, tap_net, right in plans:
+        below.bottom = y
+        y += below.height + TAP_GAP
+        tap_y = y
+        y += 0.41 + TAP_GAP + 0.2
+        row_y = y
+        tallest = max(width for _, _, width, _, _, _, _ in items)
+        y += tallest + devices.BAR_GAP + devices.BAR_HEIGHT + 0.4
+        above.bottom = y
+        y += above.height + 0.4
+        placed.append((items, below, above, tap_net, right, tap_y, row_y))
+    top = y
+    cell_right = max(right for *_, right, _, _ in placed) + 1.0
+
+    # Draw devices, taps and the vertical met2 stubs to their tracks
+    channels = []
+    drops, stubs = {}, []
+    for index, (items, below, above, tap_net, right, tap_y, row_y) in enumerate(placed):
+        channels.extend([below, above])
+        kind = items[0][1]
+        tap = cell.tap("n" if kind.startswith("pfet") else "p", LEFT - 1.2, tap_y, right - LEFT + 2.4)
+        strip = tap["tap"]
+        spans = {}
+        for x in (LEFT - 0.9, right + 0.9):
+            cell.via(x, strip.center[1], "met1", "met2")
+            cell.wire("met2", x, strip.center[1], x, below.y(tap_net))
+            cell.via(x, below.y(tap_net), "met1", "met2")
+            low, high = spans.get((id(below), tap_net), (x, x))
+            spans[(id(below), tap_net)] = (min(low, x), max(high, x))
+        if kind.startswith("pfet"):
+            tallest = max(width for _, _, width, _, _, _, _ in items)
+            cell.box(devices.NWELL, LEFT - 1.2 - devices.WELL_ENCLOSURE, tap_y - devices.WELL_ENCLOSURE,
+                     right + 1.2 + devices.WELL_ENCLOSURE, row_y + tallest + devices.WELL_ENCLOSURE)
+        for entry, kind, width, length, nets, x, fingers in items:
+            device = cell.mos(kind, x, row_y, width, length, fingers=fingers)
+            terminals = [("gate", nets[1], above)]
+            terminals += [(f"sd{column}", nets[0] if column % 2 == 0 else nets[2], below) for column in range(fingers + 1)]
+            for terminal, net, channel in terminals:
+                if between_rows(index, terminal, net, fingers, length):
+                    channel = above if channel is below else below
+                box = device[terminal]
+                tx, ty = box.center
+                track = channel.y(net)
+                cell.via(tx, ty, "met1", "met2")
+                cell.wire("met2", tx, ty, tx, track)
+                stubs.append((tx, min(ty, track), max(ty, track), net))
+                cell.via(tx, track, "met1", "met2")
+                drops.setdefault((id(channel), net), []).append(tx)
+                low, high = spans.get((id(channel), net), (tx, tx))
+                spans[(id(channel), net)] = (min(low, tx), max(high, tx))
+        for channel in (below, above):
+            for net in channel.nets:
+                channel.spans[net] = spans.get((id(channel), net), (LEFT, LEFT))
+
+    # Ready capacitor at the right of the top channel
+    top_plate, bottom_plate, cap_w, cap_l = netlist["XCY"]
+    last = channels[-1]
+    cap_x = cell_right + 2.0
+    mim = cell.mim(cap_x, last.bottom, cap_w, cap_l)
+    for net in (top_plate, bottom_plate):
+        last.add(net)
+    cap_ends = {top_plate: cap_x - 2.5, bottom_plate: mim["plate"].right + 1.0}
+    top = max(top, mim.outline.top + 0.5)
+
+    # Spines on met3 for nets that run in more than one channel
+    where = {}
+    for index, channel in enumerate(channels):
+        for net in filter(None, channel.nets):
+            where.setdefault(net, []).append(index)
+    rank = {net: index for index, net in enumerate(CRITICAL)}
+    spined = sorted((net for net in where if net not in STRAPPED and (len(where[net]) > 1 or net in PORTS)),
+                    key=lambda net: rank.get(net, len(CRITICAL)))
+    spine_x, x = {}, LEFT - 1.5
+    for net in spined:
+        spine_x[net] = x
+        x -= 2 * SPINE_PITCH if net in rank else SPINE_PITCH
+    left_edge = min(spine_x.values()) - 1.0
+
+    # Move the folded and tail spines next to their devices
+    # Each starts at the middle of its tracks and steps right until its vias clear every
+    # other net's drop and riser.
+    blocked = [(x, low, high) for x, low, high, net in stubs]
+    blocked += [(columns["schmitt" if net in ("x", "y", "z") else "riser"] + RISER_X[net], -1e9, 1e9) for net in STRAPPED]
+    for net in LOCAL_SPINES:
+        ys = [channels[index].y(net) for index in where[net]]
+        spans = [channels[index].spans[net] for index in where[net]]
+        x = devices.snap(sorted(0.5 * (low + high) for low, high in spans)[len(spans) // 2])
+        while any(abs(x - other) < 0.55 and low < y + 0.4 and high > y - 0.4
+                  for other, low, high in blocked for y in ys):
+            x = devices.snap(x + 0.1)
+        spine_x[net] = x
+        blocked.append((x, min(ys) - 1.0, max(ys) + 1.0))
+        blocked.append((x - 0.4, min(ys) - 1.0, max(ys) + 1.0))
+        blocked.append((x + 0.4, min(ys) - 1.0, max(ys) + 1.0))
+
+    # Tracks, with their ends at the spine and the capacitor
+    for channel in channels:
+        for net in channel.nets:
+            if not net or net in STRAPPED:
+                continue
+            y = channel.y(net)
+            low, high = channel.spans.get(net, (cap_x, cap_x))
+            if net in spine_x:
+                low, high = min(low, spine_x[net]), max(high, spine_x[net])
+                cell.via(spine_x[net], y, "met1", "met3")
+            if channel is last and net in cap_ends:
+                high = cap_ends[net]
+            if high - low < 0.5:
+                high = low + 0.5
+            cell.wire("met1", low, y, high, y, TRACK_WIDTH)
+
+    for net, x in spine_x.items():
+        ys = [channels[index].y(net) for index in where[net]]
+        cell.wire("met3", x, min(ys), x, max(ys) + (0.5 if len(ys) == 1 else 0), 0.3)
+
+    # Strap the output nets and join them on their risers
+    for net in STRAPPED:
+        riser = columns["schmitt" if net in ("x", "y", "z") else "riser"] + RISER_X[net]
+        lanes = [channel.y(net) for channel in channels if net in channel.spans]
+        for channel in channels:
+            if net not in channel.spans:
+                continue
+            y = channel.y(net)
+            low, high = channel.spans[net]
+            if len(lanes) > 1:
+                low, high = min(low, riser), max(high, riser)
+                cell.via(riser, y, "met1", "met2")
+            if high - low < 0.5:
+                high = low + 0.5
+            cell.wire("met1", low, y, high, y, TRACK_WIDTH)
+
+            # Fill between close drops of one net, so their pads leave no notch
+            xs = sorted(drops.get((id(channel), net), []))
+            for left, right in zip(xs, xs[1:]):
+                if right - left < 0.6:
+                    cell.box(devices.MET1, left, y - 0.16, right, y + 0.16)
+                    crossing = [stub for stub in stubs if stub[3] != net and left - 0.4 < stub[0] < right + 0.4
+                                and stub[1] < y + 0.4 and stub[2] > y - 0.4]
+                    if crossing:
+                        print(f"warning: {net} drops at {left:.2f} and {right:.2f} straddle {crossing}")
+                    else:
+                        cell.box(devices.MET2, left, y - 0.16, right, y + 0.16)
+        if len(lanes) > 1:
+            cell.wire("met2", riser, min(lanes), riser, max(lanes))
+
+    # Tie both plates on met4
+    y = last.y(top_plate)
+    tx, ty = mim["top"].center
+    cell.via(cap_ends[top_plate], y, "met1", "met4")
+    cell.wire("met4", cap_ends[top_plate], y, tx, y, 0.3)
+    cell.wire("met4", tx, y, tx, ty, 0.3)
+    y = last.y(bottom_plate)
+    strip = mim["bottom"]
+    cell.via(cap_ends[bottom_plate], y, "met1", "met4")
+    cell.wire("met4", cap_ends[bottom_plate], y, strip.center[0], y, 0.3)
+    if not strip.bottom < y < strip.top:
+        cell.wire("met4", strip.center[0], y, strip.center[0], strip.center[1], 0.3)
+
+    # Label the ports on their spines
+    for net in PORTS:
+        x = spine_x[net]
+        y = channels[where[net][0]].y(net)
+        box = devices.Box(x - 0.15, y + 0.3, x + 0.15, y + 0.6)
+        cell.pin("met3", net, box)
+
+    cell.boundary(devices.Box(left_edge, -0.5, cap_ends[bottom_plate] + 1.0, top))
+    return cell
