@@ -13,7 +13,11 @@ xavg ENVM REF HOLD VDD VSS avg
 xslc ENVM REF CLK IBSLC HOLD VDD VSS slicer
 
 * pulse width and decision
-xint CLK RAMP IBINT HOLD VDD VSS integ
-xdsc RAMP CLK DATA TRIM0 TRIM1 TRIM2 IBDSC HOLD VDD VSS discrim
+xint CLK RAMP ITH IBINT HOLD VDD VSS integ
+xdsc RAMP CLK DATA TRIM0 TRIM1 TRIM2 ITH IBDSC HOLD VDD VSS discrim
+
+* wire load estimates between the integrator and the discriminator
+Cw_ramp RAMP VSS 10f
+Cw_ith ITH VSS 10f
 
 .ends demod

@@ -1,0 +1,43 @@
+* decision time bench
+.include benches/trim_code.inc
+
+* 5 us supply ramp, since no operating point converges at every corner
+vsrc VDD 0 pwl(0 0 1u 0 6u {vdd})
+vb vb 0 pwl(0 0 1u 0 6u {vdd})
+vpd PD 0 0
+
+* one ramp, reset by a CLK rise after HOLD and the array boost are over at every corner
+.param tclk = 60u
+vclk clk_src 0 pulse(0 {vdd} {tclk} 2n 2n 2u 100u)
+xclk clk_src 0 0 vb vb CLK sky130_fd_sc_hd__buf_2
+
+* committed trim code
+vtrim0 trim0_src 0 {vdd*trim_bit0}
+vtrim1 trim1_src 0 {vdd*trim_bit1}
+vtrim2 trim2_src 0 {vdd*trim_bit2}
+xtrim0 trim0_src 0 0 vb vb TRIM0 sky130_fd_sc_hd__buf_2
+xtrim1 trim1_src 0 0 vb vb TRIM1 sky130_fd_sc_hd__buf_2
+xtrim2 trim2_src 0 0 vb vb TRIM2 sky130_fd_sc_hd__buf_2
+
+* bias, integrator and discriminator with the top level's wire loads
+xbias PD HOLD nc_det nc_slc IBINT IBDSC VDD 0 bias
+xint CLK RAMP ITH IBINT HOLD VDD 0 integ
+xdsc RAMP CLK DATA TRIM0 TRIM1 TRIM2 ITH IBDSC HOLD VDD 0 discrim
+cw_ramp RAMP 0 10f
+cw_ith ITH 0 10f
+
+* four inverter loads on DATA
+xl1 DATA 0 0 vb vb y1 sky130_fd_sc_hd__inv_2
+xl2 DATA 0 0 vb vb y2 sky130_fd_sc_hd__inv_2
+xl3 DATA 0 0 vb vb y3 sky130_fd_sc_hd__inv_2
+xl4 DATA 0 0 vb vb y4 sky130_fd_sc_hd__inv_2
+
+* from the CLK rise to the comparator's first rise after the reset
+.save v(clk) v(xdsc.comparator_output) v(ramp) v(ith) v(hold)
+.tran 10n {tclk + 16u} 0 20n
+.meas tran decision_s TRIG v(clk) VAL={vdd/2} RISE=1 TARG v(xdsc.comparator_output) VAL={vdd/2} RISE=1 TD={tclk + 0.5u}
+.meas tran decision_us PARAM='decision_s*1e6'
+.meas tran threshold_v FIND v(ith) AT={tclk}
+.meas tran hold_s WHEN v(hold)={vdd/2} FALL=1
+.meas tran hold_us PARAM='hold_s*1e6'
+.end
