@@ -7,7 +7,7 @@ VPK ?= 0.3
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup demo sim unit test signoff pending clean
+.PHONY: all setup demo sim layout unit test signoff pending clean
 
 all: test
 
@@ -24,11 +24,15 @@ demo: setup
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Draw the core cells into build/layout, with their pictures in doc/
+layout: setup
+	$(PYTHON) layout/draw.py
+
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole, then the open items
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
