@@ -9,11 +9,13 @@ XMNO2 FEED IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 p
 XMNS SOURCE HOLDB FEED VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens the diode branch in hold
 
 * tail and gain-stage sources from one diode
-* short units keep SOURCE light, so it comes down from VDD within a few microseconds
-XMPD SOURCE SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode unit
-XMTA TAIL SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail unit, matching not needed
-XMTB TAIL SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail unit
-XMGS FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 5 nA load of the gain stage
+* Narrow long units run in moderate inversion, where the tail matches to about 2% on little
+* gate area, so SOURCE still comes down from VDD within a few microseconds. The comparator
+* delay goes with the square root of the tail current.
+XMPD SOURCE SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; diode unit
+XMTA TAIL SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; tail unit
+XMTB TAIL SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; tail unit
+XMGS FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 10 nA load of the gain stage
 
 * R_th, base and binary trim segments
 * I_t from the integrator's array sets V_th = I_t R_th near 0.3 V; a high bit opens its switch and adds its segment
@@ -34,7 +36,8 @@ XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB17 RB16 RB17 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
-XRB18 RB17 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB18 RB17 RB18 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB19 RB18 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRT2A T2 T2M VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; four trim steps with its twin
 XRT2B T2M T1 VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; second half of the four steps
 XRT1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; two trim steps
@@ -59,8 +62,8 @@ XM2 DECIDE RAMP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=
 * mirror load, one high-impedance node
 * No cross-coupling and no second mirror, because a latched load depends on history and a
 * slow PMOS fold added microseconds of delay.
-XM3 LEFT LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode, small enough to follow the pair within 0.3 us
-XM4 DECIDE LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror output
+XM3 LEFT LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, long and narrow, so 64 um2 of gate on LEFT gives 0.6 mV sigma
+XM4 DECIDE LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror output
 XM6 DECIDE DECIDE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; takes the excess, so DECIDE stays near 0.45 V and XM2 never enters triode
 
 * gain stage and snap-action output
@@ -167,5 +170,6 @@ Cw_rb14 RB14 VSS 1f
 Cw_rb15 RB15 VSS 1f
 Cw_rb16 RB16 VSS 1f
 Cw_rb17 RB17 VSS 1f
+Cw_rb18 RB18 VSS 1f
 
 .ends discrim

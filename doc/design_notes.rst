@@ -114,6 +114,22 @@ Leaky parking switches at ff_hot
 Integrator and discriminator
 ----------------------------
 
+The decision time is R_th C_i I_t/I_r plus the comparator's delay. I_r and I_t now come
+from one array of 25 PMOS units (W = 2.5 um, L = 20 um, 2 nA each) in the integrator, which
+sends I_t to the discriminator on ITH. One unit is the array's diode, three give I_r and 21
+give I_t, so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by 10 um
+plate. R_th is 18 base segments of res_high_po with a binary trim of 40, 80 and 160 um
+segments, about 1% of the decision time a step. The comparator is a low-Vt PMOS pair with a
+mirror load and one high-impedance node, followed by an NMOS gain stage.
+
+The array gate holds about 4 pF, which its 2 nA diode cannot bring down from VDD in useful
+time. When HOLD falls, a short kick pulls the gate to VSS, and for about 5 to 15 us (the boost,
+timed by a copy of IB emptying a small MIM) the 21 threshold units are diodes on their own
+copies of IB, so the gate settles back from above about twenty times faster than on the
+diode alone. While HOLD is high the gate is at VDD, the diode branch and every sink are open,
+and nothing draws current.
+
+
 Short reset pulse
    An 8 ns one-shot left RAMP 0.16 V above ground after a reset from 1.5 V. A longer NMOS
    and a 5 um by 5 um MIM load give about 25 ns.
@@ -164,6 +180,61 @@ Broken model bins at ss
    2.6 nA when off at ss; the pfet_01v8 bin at W = 0.42 um, L = 20 um has a negative Pclm.
    The sign-off runs set ``ng_nomodcheck``, which hides the warning. Together they gave
    21 nA of power-down current at ss_cold, so every such device is drawn 0.55 um wide.
+
+Decision spread over mismatch, first attempt
+   The first redesign (comparator tail and mirror load of 4 um2 and 16 um2 units) passed
+   ``decision_spread`` everywhere but gave a sigma of 1.70% at tt, 2.27% at ss_cold and 2.41%
+   at ff_cold, against 1.7% at the crossings (``decision``, 30 samples each, schematic). The
+   comparator's delay of about 1.9 us goes with the square root of its tail current, and the
+   small tail mirror matched to about 8%. The tail mirror now uses W = 0.55 um, L = 20 um
+   units in moderate inversion and the mirror load 64 um2 devices, which gave 1.39% at tt,
+   1.61% at ss_cold and 1.25% at ff_hot.
+
+Array units that did not share a current density
+   A half-width array diode and a narrow NMOS copy left every array unit at 1.14 nA instead
+   of 2.5 nA (operating point at tt), because the narrow-width effect moves the threshold of
+   a 1 um device against a 2.5 um one. Every copy of a unit is now the same drawn unit.
+
+Comparator pair without headroom
+   A standard PMOS pair of W = 8 um, L = 8 um needs 0.9 V of source-gate drop at 10 nA, so
+   with V_th near 0.2 V its tail sat at 1.25 V at tt and would have had no headroom at 1.4 V.
+   The pair is low-Vt.
+
+Pair bodies on TAIL
+   With the bodies tied to TAIL, the reset step pulled TAIL and, through the ITH gate, ITH
+   to -0.23 V, and TAIL's recovery pushed charge into RAMP, whose slope then changed by a
+   factor of four within one ramp. The bodies are on VDD, and the RAMP gate's 90 fF of
+   gate-body capacitance is part of C_i.
+
+Slow comparator
+   The first comparator mirrored each branch into one output through a PMOS fold of 128 um2
+   of gate, and its delay was 5.3 us at tt. A mirror load with one high-impedance node, an
+   NMOS gain stage and a small diode that keeps the RAMP-side device out of triode give
+   1.9 us. Without the diode the RAMP-side device went into triode, its gate capacitance
+   appeared on RAMP, and the ramp slope moved by a factor of two.
+
+No operating point at ss_cold
+   The kick delay's NMOS of W = 0.42 um, L = 20 um failed to converge at ss at any supply.
+   It is W = 0.55 um, L = 16 um.
+
+Boost timer that tripped at once
+   The timer had positive feedback from TIMEDOUT onto its node. The BOOST edge coupled into
+   TIMEDOUT when HOLD fell, the feedback fired, and the boost lasted under 50 ns at tt and
+   ff_hot with the bench's 20 ns steps. The timer has no feedback now, and its copy stops by
+   itself once the node is empty.
+
+Boost sink that could not keep up with IB
+   Twenty-one sink units of W = 2 um, L = 10 um put about 2 pF on IB, which had not settled
+   when HOLD fell at ss_cold, so the boost ran at a fraction of its current. Units of
+   W = 1 um, L = 8 um hold IB near 0.7 pF. A timer copy of L = 2 um ran 4 times fast at
+   ff_hot through drain-induced barrier lowering, so the timer's own copy is L = 20 um.
+
+Currents still settling after the boost
+   The boost ends before the array gate has settled, and at tt the currents are about 1.5
+   times their final value 50 us after HOLD falls, decaying with the diode's time constant of
+   about 100 us. I_t/I_r does not depend on it, but the comparator delay and the lag of V_th
+   do, so the decision bench measures about 0.15 us less than the trim bench, which starts
+   from the settled operating point. This is open.
 
 Benches
 -------
