@@ -19,6 +19,6 @@ cgate RAMP 0 90f
 .tran 1n 8u 0 5n
 .meas tran reset_s TRIG v(xdut.reset) VAL={vdd/2} RISE=1 TD=4u TARG v(xdut.reset) VAL={vdd/2} FALL=1 TD=4u
 .meas tran reset_us PARAM='reset_s*1e6'
-.meas tran ramp_start_mv FIND v(ramp) WHEN v(xdut.reset)={vdd/2} FALL=1 TD=4u
-.meas tran ramp_mv PARAM='ramp_start_mv*1e3'
+.meas tran ramp_start_v FIND v(ramp) WHEN v(xdut.reset)={vdd/2} FALL=1 TD=4u
+.meas tran ramp_mv PARAM='ramp_start_v*1e3'
 .end

@@ -15,7 +15,8 @@ XMNS SOURCE HOLDB FEED VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=
 XMPD SOURCE SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; diode unit
 XMTA TAIL SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; tail unit
 XMTB TAIL SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; tail unit
-XMGS FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 10 nA load of the gain stage
+XMGS FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 20 nA load of the gain stage with its twin, since FLIP's slew is most of the delay
+XMGS2 FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; gain stage load
 
 * R_th, base and binary trim segments
 * I_t from the integrator's array sets V_th = I_t R_th near 0.3 V; a high bit opens its switch and adds its segment
@@ -33,11 +34,7 @@ XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
-XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
-XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
-XRB17 RB16 RB17 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
-XRB18 RB17 RB18 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
-XRB19 RB18 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB15 RB14 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRT2A T2 T2M VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; four trim steps with its twin
 XRT2B T2M T1 VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; second half of the four steps
 XRT1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; two trim steps
@@ -66,21 +63,20 @@ XM3 LEFT LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 p
 XM4 DECIDE LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror output
 XM6 DECIDE DECIDE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; takes the excess, so DECIDE stays near 0.45 V and XM2 never enters triode
 
-* gain stage and snap-action output
+* gain stage and output
 * DECIDE only swings up to TAIL, so an NMOS stage with a current-source load restores the level
 XM5 FLIP DECIDE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 19 times XM6, so it trips once XM6 carries under 0.3 nA
-XMO1P FLIPB FLIP VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; logic length
-XMO1N FLIPB FLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
-XMO2P comparator_output FLIPB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; logic length
-XMO2N comparator_output FLIPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
-XCFB FLIPB DECIDE sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; positive feedback, pushes DECIDE on down once FLIP starts to rise
+XMO1P FLIPB FLIP VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.6 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 0.6 um, so its gate and drain columns clear each other in the comparator rows
+XMO1N FLIPB FLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.6 um, so its gate and drain columns clear each other in the comparator rows
+XMO2P comparator_output FLIPB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.6 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 0.6 um, so its gate and drain columns clear each other in the comparator rows
+XMO2N comparator_output FLIPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.6 um, so its gate and drain columns clear each other in the comparator rows
 
 * hold state, outputs parked and nothing floating
 XMHI1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; logic length
 XMHI2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
 XMHS SOURCE HOLDB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; tail off, no contention with the open diode branch
-XMHF FLIP HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks FLIP low, its load is off
-XMHD DECIDE HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks DECIDE low
+XMHF FLIP HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks FLIP low, its load is off
+XMHD DECIDE HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks DECIDE low
 
 * clock phases
 XMC1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; logic length
@@ -116,60 +112,5 @@ XMB1P DATAB STORED VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=0.15 ad=0.145 as=
 XMB1N DATAB STORED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; first stage
 XMB2P DATA DATAB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives about 25 fF well inside 1.5 ns
 XMB2N DATA DATAB VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; drives about 25 fF well inside 1.5 ns
-
-* wire load estimates
-Cw_ib IB VSS 5f
-Cw_feed FEED VSS 1f
-Cw_source SOURCE VSS 2f
-Cw_tail TAIL VSS 4f
-Cw_left LEFT VSS 3f
-Cw_decide DECIDE VSS 2f
-Cw_flip FLIP VSS 1f
-Cw_flipb FLIPB VSS 1f
-Cw_comparator_output comparator_output VSS 2f
-Cw_holdb HOLDB VSS 2f
-Cw_clkb CLKB VSS 2f
-Cw_clki CLKI VSS 2f
-Cw_master MASTER VSS 1f
-Cw_masterb MASTERB VSS 1f
-Cw_masterf MASTERF VSS 1f
-Cw_slave SLAVE VSS 1f
-Cw_stored STORED VSS 1f
-Cw_slavef SLAVEF VSS 1f
-Cw_datab DATAB VSS 1f
-Cw_data DATA VSS 5f
-Cw_trimb0 TRIMB0 VSS 1f
-Cw_trimb1 TRIMB1 VSS 1f
-Cw_trimb2 TRIMB2 VSS 1f
-Cw_clk CLK VSS 1f
-Cw_hold HOLD VSS 1f
-Cw_ramp RAMP VSS 2f
-Cw_ith ITH VSS 4f
-Cw_sn1 SN1 VSS 1f
-Cw_t0 T0 VSS 1f
-Cw_t1 T1 VSS 1f
-Cw_t2 T2 VSS 1f
-Cw_t2m T2M VSS 1f
-Cw_trim0 TRIM0 VSS 1f
-Cw_trim1 TRIM1 VSS 1f
-Cw_trim2 TRIM2 VSS 1f
-Cw_rb1 RB1 VSS 1f
-Cw_rb2 RB2 VSS 1f
-Cw_rb3 RB3 VSS 1f
-Cw_rb4 RB4 VSS 1f
-Cw_rb5 RB5 VSS 1f
-Cw_rb6 RB6 VSS 1f
-Cw_rb7 RB7 VSS 1f
-Cw_rb8 RB8 VSS 1f
-Cw_rb9 RB9 VSS 1f
-Cw_rb10 RB10 VSS 1f
-Cw_rb11 RB11 VSS 1f
-Cw_rb12 RB12 VSS 1f
-Cw_rb13 RB13 VSS 1f
-Cw_rb14 RB14 VSS 1f
-Cw_rb15 RB15 VSS 1f
-Cw_rb16 RB16 VSS 1f
-Cw_rb17 RB17 VSS 1f
-Cw_rb18 RB18 VSS 1f
 
 .ends discrim

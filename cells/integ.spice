@@ -30,7 +30,7 @@ XMNF18 BOOSTSINK IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2
 XMNF19 BOOSTSINK IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; boost sink unit
 XMNF20 BOOSTSINK IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; boost sink unit
 XMNF21 BOOSTSINK IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; boost sink unit
-XMNT TIMER IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, so the timer current does not grow with its drain voltage at ff_hot
+XMNT TIMER IB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; long, so the timer current does not grow with its drain voltage at ff_hot; wide for the wiring on TIMER_NODE
 
 * diode of the mirror array, off while HOLD is high
 XMDS GATE HOLDB FEED VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens the diode branch in hold
@@ -143,35 +143,5 @@ XMR1 R1 CLKB3 VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.5 ad=0.29 as=0.29 pd=2
 XMR2 RESET DELAYED R1 VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair of the NOR
 XMR3 RESET CLKB3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
 XMR4 RESET DELAYED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
-
-* wire load estimates
-Cw_ib IB VSS 10f
-Cw_gate GATE VSS 15f
-Cw_feed FEED VSS 1f
-Cw_boostsink BOOSTSINK VSS 2f
-Cw_timer TIMER VSS 1f
-Cw_outer OUTER VSS 3f
-Cw_tdrain TDRAIN VSS 8f
-Cw_ramp RAMP VSS 3f
-Cw_reset RESET VSS 2f
-Cw_holdb HOLDB VSS 3f
-Cw_holdslow HOLDSLOW VSS 1f
-Cw_holdslowb HOLDSLOWB VSS 1f
-Cw_k1 K1 VSS 1f
-Cw_kick KICK VSS 1f
-Cw_timer_node TIMER_NODE VSS 1f
-Cw_timedout TIMEDOUT VSS 1f
-Cw_b1 B1 VSS 1f
-Cw_boost BOOST VSS 2f
-Cw_boostb BOOSTB VSS 2f
-Cw_clkb1 CLKB1 VSS 1f
-Cw_clk2 CLK2 VSS 1f
-Cw_clkb3 CLKB3 VSS 1f
-Cw_delayb DELAYB VSS 1f
-Cw_delayed DELAYED VSS 1f
-Cw_r1 R1 VSS 1f
-Cw_clk CLK VSS 1f
-Cw_hold HOLD VSS 1f
-Cw_ith ITH VSS 1f
 
 .ends integ

@@ -7,13 +7,14 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices  # noqa: E402
+import discrim  # noqa: E402
 import integ  # noqa: E402
 
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 OUTPUT = "build/layout"
 
 # one module a cell, each with draw(layout) returning its devices.Cell
-CELLS = [integ]
+CELLS = [integ, discrim]
 
 
 def main(names):

@@ -7,6 +7,7 @@ SPINE_PITCH = 0.9
 ROW_GAP = 0.38
 KIND_GAP = 0.8
 CHANNEL_MARGIN = 0.6
+STUB_CLEARANCE = 0.41
 
 # PMOS array, five rows of seven: D diode, R ramp, T threshold, X dummy
 # The ramp units sit on a diagonal through the centre, so I_r and I_t share one centroid.
@@ -21,8 +22,8 @@ ARRAY_NETS = {"D": "GATE", "R": "OUTER", "T": "TDRAIN"}
 
 # NMOS units on IB: B diode, F feed, S boost sink, X dummy
 UNITS = [
-    "XBBSSSFSSSSBBX",
-    "XSSSSSSSSSSSBX",
+    "XSSSSSBFBSSSSSSX",
+    "XSSSSSBBBSSSSSXX",
 ]
 UNIT_NETS = {"B": "IB", "F": "FEED", "S": "BOOSTSINK"}
 
@@ -44,17 +45,50 @@ class Floor:
         """Record a terminal that reaches its net's track in a channel."""
         self.stubs.setdefault(channel, []).append((net, box, x))
 
-    def channel(self, name, bottom, order=None):
-        """Lay the tracks of one channel from bottom up; return its top."""
-        nets = []
-        for net, _, _ in self.stubs.get(name, []):
-            if net not in nets:
-                nets.append(net)
-        if order:
-            nets.sort(key=lambda net: order.index(net) if net in order else len(order))
+    def channel(self, name, bottom):
+        """Lay the tracks of one channel from bottom up; return its top.
+
+        Nets reached only from below take the lower tracks and nets reached only from above
+        the upper ones, so stubs from the two sides never run past each other on one column.
+        """
+        stubs = self.stubs.get(name, [])
+        sides = {}
+        for net, box, _ in stubs:
+            sides.setdefault(net, set()).add("below" if box.center[1] < bottom else "above")
+        rank = {frozenset({"below"}): 0, frozenset({"below", "above"}): 1, frozenset({"above"}): 2}
+
+        # a net met from above must lie over any net met from below on a nearby column
+        under = {net: set() for net in sides}
+        for net, box, x in stubs:
+            if box.center[1] < bottom:
+                continue
+            column = box.center[0] if x is None else x
+            for other, other_box, other_x in stubs:
+                other_column = other_box.center[0] if other_x is None else other_x
+                if other != net and other_box.center[1] < bottom and abs(other_column - column) < STUB_CLEARANCE:
+                    under[net].add(other)
+        nets, placed = [], set()
+        while len(nets) < len(sides):
+            ready = [net for net in sides if net not in placed and under[net] <= placed]
+            if not ready:
+                raise ValueError(f"{name}: no track order keeps the stubs apart")
+            first = min(ready, key=lambda net: (rank[frozenset(sides[net])], net))
+            nets.append(first)
+            placed.add(first)
         tracks = {net: bottom + CHANNEL_MARGIN + index * TRACK_PITCH for index, net in enumerate(nets)}
+
+        # every stub is a met2 column from its terminal to its track
+        columns = []
+        for net, box, x in stubs:
+            column = box.center[0] if x is None else x
+            start, end = box.center[1], tracks[net]
+            for other_net, other_x, low, high in columns:
+                if other_net != net and abs(other_x - column) < STUB_CLEARANCE and min(start, end) < high and low < max(start, end):
+                    raise ValueError(f"{name}: stubs of {net} and {other_net} cross at x = {column:.2f}, {other_x:.2f}, y {start:.2f} to {end:.2f} against {low:.2f} to {high:.2f}")
+            columns.append((net, column, min(start, end) - 0.25, max(start, end) + 0.25))
+
         spans = {}
-        for net, box, x in self.stubs.get(name, []):
+        for net, box, x in stubs:
             column = box.center[0] if x is None else x
             track = tracks[net]
             start = box.center[1]
@@ -67,10 +101,10 @@ class Floor:
         for net, (low, high) in spans.items():
             track = tracks[net]
             if net not in self.spines:
-                self.cell.wire("met3", low - 0.1, track, high + 0.1, track, 0.3)
+                self.cell.wire("met3", low - 0.1, track, high + 0.1, track, 0.49)
                 continue
             spine = self.spines[net]
-            self.cell.wire("met3", low - 0.1, track, spine, track, 0.3)
+            self.cell.wire("met3", low - 0.1, track, spine, track, 0.49)
             self.cell.via(spine, track, "met3", "met4")
             low_end, high_end = self.spine_ends.get(net, (track, track))
             self.spine_ends[net] = (min(low_end, track), max(high_end, track))
@@ -87,12 +121,23 @@ class Floor:
             self.cell.wire("met4", x, low - 0.25, x, high + 0.25, 0.3)
 
 
-def place_row(cell, floor, entries, y, gate, up, down, well=None):
-    """Devices left to right from x = 0; sd terminals go to channel up, gates to down.
+def row_width(entries):
+    width, previous = 0.0, None
+    for kind, w, l, *_ in entries:
+        if previous is not None:
+            width += ROW_GAP if previous == kind else KIND_GAP
+        width += 2 * dv.SD_WIDTH + l
+        previous = kind
+    return width
 
-    Each entry is (kind, w, l, sd0 net, gate net, sd1 net). Returns the row's outline.
+
+def place_row(cell, floor, entries, y, gate, up, down, right):
+    """Devices left to right, ending at x = right; sd terminals go to channel up, gates to down.
+
+    Each entry is (kind, w, l, sd0 net, gate net, sd1 net). Rows end on one line next to the
+    spines, so the nets that leave a row have short tracks. Returns the row's outline.
     """
-    x = 0.0
+    x = right - row_width(entries)
     previous = None
     outline = None
     for kind, w, l, first, gate_net, second in entries:
@@ -109,9 +154,10 @@ def place_row(cell, floor, entries, y, gate, up, down, well=None):
 
 
 def tap_row(cell, floor, kind, outline, y, channel, net):
-    """A tap strip along a row, its met1 tied to the net's track."""
-    tap = cell.tap(kind, outline.left + 0.2, y, outline.right - outline.left - 0.4)
-    floor.stub(channel, net, tap["tap"])
+    """A tap strip along a row, tied to the net's track from its left end, clear of every device stub."""
+    tap = cell.tap(kind, outline.left - 1.6, y, outline.right - outline.left + 1.4)
+    count = sum(1 for stub in floor.stubs.get(channel, []) if stub[2] is not None)
+    floor.stub(channel, net, tap["tap"], tap["tap"].left + 0.3 + 0.6 * count)
     return tap
 
 
@@ -143,6 +189,7 @@ def channel_height(count):
 
 def build(cell, floor, plan):
     """Place a plan of channels, taps and rows from y = 0 up; return the channel bottoms."""
+    floor.right = max(row_width(step[1]) for step in plan if step[0] == "row")
     nets = {}
     for step in plan:
         if step[0] == "row":
@@ -164,17 +211,18 @@ def build(cell, floor, plan):
         elif step[0] == "row":
             _, entries, gate, up, down = step[:5]
             well = step[5] if len(step) > 5 else False
+            shift = step[6] if len(step) > 6 else 0.0
             taps_below = [tap for tap in pending_taps]
             pending_taps = []
             base = cursor + 0.2 + (1.4 if taps_below else 0)
             if well:
                 base += 0.4
             y = base + (dv.BAR_GAP + dv.BAR_HEIGHT if gate == "bottom" else dv.ENDCAP)
-            outline = place_row(cell, floor, entries, y, gate, up, down, well)
+            outline = place_row(cell, floor, entries, y, gate, up, down, floor.right - shift)
             for _, kind, channel, net in taps_below:
                 tap_row(cell, floor, kind, outline, base - 1.4 + 0.2, channel, net)
             if well:
-                cell.box(dv.NWELL, outline.left - 0.4, base - 1.6, outline.right + 0.4, outline.top + 0.2)
+                cell.box(dv.NWELL, outline.left - 2.0, base - 1.6, outline.right + 0.4, outline.top + 0.2)
             cursor = outline.top + 0.3 + (0.4 if well else 0)
             floor.rows.append(outline)
         elif step[0] == "above":
@@ -183,7 +231,7 @@ def build(cell, floor, plan):
             outline = floor.rows[-1]
             tap_row(cell, floor, kind, outline, cursor + 0.3, channel, net)
             if well:
-                cell.box(dv.NWELL, outline.left - 0.4, outline.bottom, outline.right + 0.4, cursor + 0.3 + 0.41 + 0.4)
+                cell.box(dv.NWELL, outline.left - 2.0, outline.bottom, outline.right + 0.4, cursor + 0.3 + 0.41 + 0.4)
             cursor += 1.5
     floor.top = cursor
     return bottoms
@@ -209,7 +257,9 @@ def draw(layout, name="integ", array=ARRAY, units=UNITS):
             continue
         entry = (model, w, l, source, gate, drain)
         (logic_p if model.startswith("pfet") else logic_n).append(entry)
-    logic_p.sort(key=lambda entry: entry[0])
+    # RAMP's devices at the right end, next to C_i and the spines
+    logic_p.sort(key=lambda entry: (entry[0], "RAMP" in entry[3:]))
+    logic_n.sort(key=lambda entry: "RAMP" in entry[3:])
 
     # array rows and unit rows from their patterns
     array_rows = [[("pfet_01v8", 2.5, 20, "VDD", "VDD" if code == "X" else "GATE",
@@ -242,9 +292,13 @@ def finish(cell, floor, bottoms, mims, ports):
 
     # MIMs side by side below the rows, each top plate under its own spine
     x = right + 3.0
-    vss_spine = x
-    x += 2.0
     reserved = []
+    for _, nets, _ in mims:
+        if nets[1] not in floor.spines:
+            floor.spine(nets[1], x)
+            reserved.append(x)
+            x += SPINE_PITCH
+    x += 1.1
     plates = []
     for device, nets, sizes in mims:
         width, length = sizes["w"], sizes["l"]
@@ -258,12 +312,11 @@ def finish(cell, floor, bottoms, mims, ports):
     mim_right = x
 
     # one spine a net that spans channels, is a port, or meets a plate
-    floor.spine("VSS", vss_spine)
     column = right + 3.0
     for net in sorted(channels):
         if net in floor.spines or (len(channels[net]) < 2 and net not in ports):
             continue
-        while any(abs(column - taken) < SPINE_PITCH for taken in reserved + [vss_spine]):
+        while any(abs(column - taken) < SPINE_PITCH for taken in reserved):
             column += SPINE_PITCH
         floor.spine(net, column)
         reserved.append(column)
@@ -272,20 +325,23 @@ def finish(cell, floor, bottoms, mims, ports):
     for name, bottom in bottoms.items():
         floor.channel(name, bottom)
 
-    # plate rail to VSS below the MIMs
-    rail = min(plate.bottom for plate, _ in plates) - 1.0 if plates else -2.0
+    # one plate rail a bottom-plate net below the MIMs, each plate left at its right end,
+    # 1.34 um clear of the capm edge
+    rails = {}
+    low = min(plate.bottom for plate, _ in plates) if plates else 0.0
     for plate, net in plates:
-        cell.wire("met3", plate.center[0], plate.bottom, plate.center[0], rail, 0.5)
-    if plates:
-        cell.wire("met3", vss_spine, rail, max(plate.center[0] for plate, _ in plates), rail, 0.5)
-        cell.via(vss_spine, rail, "met3", "met4")
-        floor.reach("VSS", rail)
+        rail = rails.setdefault(net, low - 1.8 - 1.0 * len(rails))
+        cell.wire("met3", plate.right - 0.15, plate.top, plate.right - 0.15, rail, 0.3)
+    for net, rail in rails.items():
+        ends = [plate.right - 0.15 for plate, plate_net in plates if plate_net == net]
+        spine = floor.spines[net]
+        cell.wire("met3", min(ends + [spine]), rail, max(ends + [spine]), rail, 0.5)
+        cell.via(spine, rail, "met3", "met4")
+        floor.reach(net, rail)
 
-    # ports at the top of their spines
-    top = floor.top + 1.0
-    for net in ports:
-        floor.reach(net, top)
+    # ports at the upper end of their spines, which keeps RAMP and ITH short
     floor.finish()
     for net in ports:
         x = floor.spines[net]
+        top = floor.spine_ends[net][1]
         cell.pin("met4", net, dv.Box(x - 0.15, top - 0.2, x + 0.15, top + 0.25))
