@@ -114,21 +114,30 @@ Leaky parking switches at ff_hot
 Integrator and discriminator
 ----------------------------
 
-The decision time is R_th C_i I_t/I_r plus the comparator's delay. I_r and I_t now come
-from one array of 25 PMOS units (W = 2.5 um, L = 20 um, 2 nA each) in the integrator, which
-sends I_t to the discriminator on ITH. One unit is the array's diode, three give I_r and 21
-give I_t, so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by 10 um
-plate. R_th is 18 base segments of res_high_po with a binary trim of 40, 80 and 160 um
-segments, about 1% of the decision time a step. The comparator is a low-Vt PMOS pair with a
-mirror load and one high-impedance node, followed by an NMOS gain stage.
+The decision time is R_th C_i I_t/I_r plus the comparator's delay. I_r and I_t come from
+one array of 25 PMOS units (W = 2.5 um, L = 20 um, 2 nA each) in the integrator, which sends
+I_t to the discriminator on ITH. One unit is the array's diode, three give I_r and 21 give
+I_t, so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by 10 um
+plate. R_th is 15 base segments of res_high_po (W = 0.35 um, L = 160 um) with a binary trim
+of 40, 80 and 160 um, about 1.1% of the decision time a step. The comparator is a low-Vt
+PMOS pair with a mirror load and one high-impedance node, followed by an NMOS gain stage
+with a 20 nA load.
 
 The array gate holds about 4 pF, which its 2 nA diode cannot bring down from VDD in useful
-time. When HOLD falls, a short kick pulls the gate to VSS, and for about 5 to 15 us (the boost,
-timed by a copy of IB emptying a small MIM) the 21 threshold units are diodes on their own
-copies of IB, so the gate settles back from above about twenty times faster than on the
-diode alone. While HOLD is high the gate is at VDD, the diode branch and every sink are open,
-and nothing draws current.
+time. When HOLD falls, a short kick pulls the gate to VSS, and for about 5 to 15 us (the
+boost, timed by a copy of IB emptying a small MIM) the 21 threshold units are diodes on their
+own copies of IB, so the gate settles back from above about twenty times faster than on the
+diode alone. While HOLD is high the gate is at VDD, the diode branch and every sink are
+open, and nothing draws current.
 
+Both cells are drawn by layout/integ.py and layout/discrim.py. Devices sit in rows that end
+on one line, each row's terminals reach a channel of met3 tracks (one a net) on met2
+columns, and nets that leave a channel run on met4 spines to the right of the rows. The
+MIMs sit under their own spines below the rows. The array is five rows of seven units with
+a dummy at each end of every row, the ramp units on a diagonal through the centre. The
+comparator pair is drawn as four W = 4 um halves in the order ITH, RAMP, RAMP, ITH with a
+dummy at each end, and its mirror, gain stage and output face it across one channel. R_th
+is one bank of vertical segments joined head to head, with two dummies at each end.
 
 Short reset pulse
    An 8 ns one-shot left RAMP 0.16 V above ground after a reset from 1.5 V. A longer NMOS
@@ -233,8 +242,57 @@ Currents still settling after the boost
    The boost ends before the array gate has settled, and at tt the currents are about 1.5
    times their final value 50 us after HOLD falls, decaying with the diode's time constant of
    about 100 us. I_t/I_r does not depend on it, but the comparator delay and the lag of V_th
-   do, so the decision bench measures about 0.15 us less than the trim bench, which starts
-   from the settled operating point. This is open.
+   do. The trim bench starts from the settled operating point and the decision bench from
+   a supply ramp, so their figures at the same code differ by a few percent. This is open.
+
+Tap columns on device columns
+   The first drawing tied each tap strip to its track from the strip's centre, which fell on
+   a device's column, and LVS found GATE, K1 and B1 shorted to VDD. Tap strips now reach
+   past the row's left end and leave from there. The script also stops when two columns of
+   different nets would meet in a channel, and orders each channel's tracks so that a net
+   met from above lies over any net met from below on a nearby column.
+
+Metal 3 notches and MIM spacing
+   Via pads of 0.49 um on 0.3 um tracks left notches that failed m3.2 (24 in KLayout, 48 in
+   Magic), so tracks are 0.49 um wide. A plate rail 0.95 um under the MIMs failed capm.11
+   three times; the rail is 1.8 um down and each plate leaves at its right end.
+
+Resistor markers
+   Dummies of 160 um beside a 40 um trim segment left a 0.39 um notch between markers
+   (rpm.2). Each end's dummies now have their neighbour's length.
+
+Wiring that doubled the comparator delay
+   The first clean drawing put 111 fF of wire on RAMP in the integrator, 70 fF on DECIDE and
+   16 fF on FLIP in the discriminator, against estimates of 3, 1 and 1 fF. The comparator delay
+   at a fixed ramp went from 1.97 us on the schematic to 3.96 us extracted (tt), and the
+   decision time at trim code 3 from 9.09 us to past the end of the trim bench. Rows now end
+   next to the spines, the comparator rows face each other across one channel, the 1 um by
+   1 um feedback MIM is gone (its long wires cost more than it gave), and the gain stage's load
+   is 20 nA. The delay is 2.46 us extracted at tt, and the base of R_th is 15 segments, so the
+   committed code on the extracted netlist is 6.
+
+Boost timer on the extracted netlist
+   TIMER_NODE carries about 100 fF of wire to its MIM below the rows, and the boost lasted
+   60 us at tt. The timer copy is W = 5 um, L = 20 um.
+
+Comparator delay across corners
+   Rule 7 allows the comparator delay to change by 0.1 us between corners, judged at a fixed
+   25 mV/us ramp with a 10 nA bias line (``comparator`` in signoff/discrim.toml). Attempts:
+   a 64 um2 mirror load gave 2.58, 2.73 and 2.50 us at tt, ss_cold and ff_hot (schematic,
+   spread 0.23 us); a W = 2 um, L = 16 um load gave 1.97, 2.07 and 1.96 us (schematic, 0.11
+   us); the drawn cell with the 20 nA gain stage gives 2.46, 2.76 and 2.41 us (extracted,
+   0.35 us). The slow corner is slower in every case. This is open.
+
+Decision spread on the extracted cells
+   With both cells drawn, ``decision`` (30 samples, trim code 6, extracted) gives a sigma of
+   1.99% at tt, 3.48% at ss_cold and 2.08% at ff_hot, and at the crossings 1.17% at
+   rc_high_hot, 1.27% at ss_hot and 5.13% at ff_cold, where one sample decided at 6.20 us,
+   under the 6.5 us of the window. On the schematic the same circuit gave 1.23% at tt, and
+   the second attempt at most 1.61% anywhere. The two cold cases spread in two groups: at
+   ff_cold the comparator fired 1.2 us after RAMP passed ITH in one sample and 2.0 us in
+   another, with RAMP 24 and 55 mV past ITH. The wiring on the comparator's nodes slows it
+   enough that its mismatch shows in its delay. This is open, so ``decision_sigma`` at
+   ss_cold and at ff_cold and ``decision_spread`` at ff_cold are missed.
 
 Benches
 -------
