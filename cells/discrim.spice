@@ -34,11 +34,13 @@ XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
-XRB15 RB14 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
-XRT2A T2 T2M VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; four trim steps with its twin
-XRT2B T2M T1 VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; second half of the four steps
-XRT1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; two trim steps
-XRT0 T0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40 ; one trim step, 1.0% of the decision time
+XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB17 RB16 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRT2A T2 T2M VSS sky130_fd_pr__res_high_po w=0.35 l=72 ; four trim steps with its twin
+XRT2B T2M T1 VSS sky130_fd_pr__res_high_po w=0.35 l=72 ; second half of the four steps
+XRT1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.35 l=72 ; two trim steps
+XRT0 T0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=36 ; one trim step, about 1.3% of the decision time
 XMS2 T2 TRIMB2 T1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on-resistance under a tenth of a step
 XMS1 T1 TRIMB1 T0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on-resistance under a tenth of a step
 XMS0 T0 TRIMB0 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on-resistance under a tenth of a step

@@ -9,6 +9,10 @@ KIND_GAP = 0.8
 CHANNEL_MARGIN = 0.6
 STUB_CLEARANCE = 0.41
 
+# nets that decide the crossing: a free track and a free spine slot on each side keep the
+# clock and latch edges off them
+SENSITIVE = {"RAMP", "ITH", "TDRAIN"}
+
 # PMOS array, five rows of seven: D diode, R ramp, T threshold, X dummy
 # The ramp units sit on a diagonal through the centre, so I_r and I_t share one centroid.
 ARRAY = [
@@ -37,6 +41,7 @@ class Floor:
         self.spines = {}
         self.spine_ends = {}
         self.y = 0.0
+        self.heights = {}
 
     def spine(self, net, x):
         self.spines[net] = x
@@ -75,7 +80,13 @@ class Floor:
             first = min(ready, key=lambda net: (rank[frozenset(sides[net])], net))
             nets.append(first)
             placed.add(first)
-        tracks = {net: bottom + CHANNEL_MARGIN + index * TRACK_PITCH for index, net in enumerate(nets)}
+        tracks, slot = {}, 0
+        for net in nets:
+            if net in SENSITIVE and slot:
+                slot += 1
+            tracks[net] = bottom + CHANNEL_MARGIN + slot * TRACK_PITCH
+            slot += 2 if net in SENSITIVE else 1
+        self.heights[name] = 2 * CHANNEL_MARGIN + max(0, slot - 1) * TRACK_PITCH
 
         # every stub is a met2 column from its terminal to its track
         columns = []
@@ -205,7 +216,8 @@ def build(cell, floor, plan):
     for step in plan:
         if step[0] == "channel":
             bottoms[step[1]] = cursor
-            cursor += channel_height(len(nets.get(step[1], ())))
+            guards = 2 * len(nets.get(step[1], set()) & SENSITIVE)
+            cursor += channel_height(len(nets.get(step[1], ())) + guards)
         elif step[0] == "tap":
             pending_taps.append(step)
         elif step[0] == "row":
@@ -313,13 +325,18 @@ def finish(cell, floor, bottoms, mims, ports):
 
     # one spine a net that spans channels, is a port, or meets a plate
     column = right + 3.0
+    guarded = [floor.spines[net] for net in SENSITIVE if net in floor.spines]
     for net in sorted(channels):
         if net in floor.spines or (len(channels[net]) < 2 and net not in ports):
             continue
-        while any(abs(column - taken) < SPINE_PITCH for taken in reserved):
+        clearance = 2 * SPINE_PITCH if net in SENSITIVE else SPINE_PITCH
+        while (any(abs(column - taken) < clearance - 0.01 for taken in reserved)
+               or any(abs(column - taken) < 2 * SPINE_PITCH - 0.01 for taken in guarded)):
             column += SPINE_PITCH
         floor.spine(net, column)
         reserved.append(column)
+        if net in SENSITIVE:
+            guarded.append(column)
         column += SPINE_PITCH
 
     for name, bottom in bottoms.items():
