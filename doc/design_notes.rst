@@ -118,8 +118,8 @@ The decision time is R_th C_i I_t/I_r plus the comparator's delay. I_r and I_t c
 one array of 25 PMOS units (W = 2.5 um, L = 20 um, 2 nA each) in the integrator, which sends
 I_t to the discriminator on ITH. One unit is the array's diode, three give I_r and 21 give
 I_t, so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by 10 um
-plate. R_th is 15 base segments of res_high_po (W = 0.35 um, L = 160 um) with a binary trim
-of 40, 80 and 160 um, about 1.1% of the decision time a step. The comparator is a low-Vt
+plate. R_th is 17 base segments of res_high_po (W = 0.35 um, L = 160 um) with a binary trim
+of 36, 72 and 144 um, about 1.3% of the decision time a step. The comparator is a low-Vt
 PMOS pair with a mirror load and one high-impedance node, followed by an NMOS gain stage
 with a 20 nA load.
 
@@ -268,8 +268,7 @@ Wiring that doubled the comparator delay
    decision time at trim code 3 from 9.09 us to past the end of the trim bench. Rows now end
    next to the spines, the comparator rows face each other across one channel, the 1 um by
    1 um feedback MIM is gone (its long wires cost more than it gave), and the gain stage's load
-   is 20 nA. The delay is 2.46 us extracted at tt, and the base of R_th is 15 segments, so the
-   committed code on the extracted netlist is 6.
+   is 20 nA. The delay is 2.46 us extracted at tt.
 
 Boost timer on the extracted netlist
    TIMER_NODE carries about 100 fF of wire to its MIM below the rows, and the boost lasted
@@ -280,19 +279,68 @@ Comparator delay across corners
    25 mV/us ramp with a 10 nA bias line (``comparator`` in signoff/discrim.toml). Attempts:
    a 64 um2 mirror load gave 2.58, 2.73 and 2.50 us at tt, ss_cold and ff_hot (schematic,
    spread 0.23 us); a W = 2 um, L = 16 um load gave 1.97, 2.07 and 1.96 us (schematic, 0.11
-   us); the drawn cell with the 20 nA gain stage gives 2.46, 2.76 and 2.41 us (extracted,
-   0.35 us). The slow corner is slower in every case. This is open.
+   us); the drawn cell with the 20 nA gain stage gave 2.46, 2.76 and 2.41 us (extracted,
+   0.35 us), and with the guarded wiring and trim code 3 it gives 2.34, 2.56 and 2.31 us
+   (extracted, 0.25 us). The slow corner is slower in every case. This is open. The reset
+   pulse is 0.045, 0.070 and 0.023 us (``reset`` in signoff/integ.toml, extracted).
 
 Decision spread on the extracted cells
-   With both cells drawn, ``decision`` (30 samples, trim code 6, extracted) gives a sigma of
-   1.99% at tt, 3.48% at ss_cold and 2.08% at ff_hot, and at the crossings 1.17% at
-   rc_high_hot, 1.27% at ss_hot and 5.13% at ff_cold, where one sample decided at 6.20 us,
-   under the 6.5 us of the window. On the schematic the same circuit gave 1.23% at tt, and
-   the second attempt at most 1.61% anywhere. The two cold cases spread in two groups: at
-   ff_cold the comparator fired 1.2 us after RAMP passed ITH in one sample and 2.0 us in
-   another, with RAMP 24 and 55 mV past ITH. The wiring on the comparator's nodes slows it
-   enough that its mismatch shows in its delay. This is open, so ``decision_sigma`` at
-   ss_cold and at ff_cold and ``decision_spread`` at ff_cold are missed.
+   With both cells drawn, ``decision`` (30 samples, extracted) gave a sigma of 1.99% at tt,
+   3.48% at ss_cold and 2.08% at ff_hot, and at the crossings 1.17% at rc_high_hot, 1.27% at
+   ss_hot and 5.13% at ff_cold, where one sample decided at 6.20 us, under the 6.5 us of the
+   window. On the schematic the same circuit gave 1.23% at tt. At ff_cold ITH dipped by 7 to
+   15 mV when the comparator output fell after the reset, about 2.5 us into the ramp, and
+   the spines of RAMP and ITH ran beside clock and latch nets (CLKB1 and CLKB3, MASTER). RAMP,
+   ITH and TDRAIN now have a free track on each side in every channel and a free spine slot
+   on each side. That gave 2.82% at ff_cold, all samples inside the window (6.81 to 7.67 us).
+
+   The figures of the drawn cells at trim code 3 (extracted, 30 samples) are below. The
+   sigma at ss_cold and at ff_cold is still missed, after the three attempts above (first
+   redesign, larger tail mirror and mirror load, guarded wiring).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Mean (us)
+        - Mean minus and plus 3 sigma (us)
+        - Sigma / mean
+        - Limit on sigma / mean
+      * - tt
+        - 9.32
+        - 8.87 to 9.77
+        - 1.60%
+        - 2.5%
+      * - ss_cold
+        - 10.78
+        - 9.96 to 11.60
+        - 2.54%
+        - 2.5%
+      * - ff_hot
+        - 7.83
+        - 7.45 to 8.21
+        - 1.62%
+        - 2.5%
+      * - rc_high_hot
+        - 11.53
+        - 10.95 to 12.11
+        - 1.69%
+        - 1.7%
+      * - ss_hot
+        - 11.37
+        - 10.92 to 11.82
+        - 1.32%
+        - 1.7%
+      * - ff_cold
+        - 7.38
+        - 6.75 to 8.00
+        - 2.82%
+        - 1.7%
+
+Trim step on the extracted netlist
+   With 40 um steps the extracted decision time moved by 0.11 to 0.14 us a code at tt, up to
+   1.53% of it. The steps are 36 um, which gives 0.11 to 0.12 us (at most 1.35%), and the
+   committed code on the extracted netlist is 3 (9.10 us).
 
 Benches
 -------
