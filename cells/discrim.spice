@@ -19,7 +19,7 @@ XMGS FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595
 XMGS2 FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; gain stage load
 
 * R_th, base and binary trim segments
-* I_t from the integrator's array sets V_th = I_t R_th near 0.3 V; a high bit opens its switch and adds its segment
+* I_t from the integrator's array sets V_th = I_t R_th near 0.15 V; a high bit opens its switch and adds its segment
 XRB1 ITH RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; narrowest width for the most ohms per area
 XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
