@@ -26,8 +26,8 @@ xenv RF ENV ibdet_pin HOLD VDD 0 envdet
 xmux ENV 0 TM ENVM VDD 0 tgmux
 xavg ENVM REF HOLD VDD 0 avg
 xslc ENVM REF CLK ibslc_pin HOLD VDD 0 slicer
-xint CLK RAMP ibint_pin HOLD VDD 0 integ
-xdsc RAMP CLK DATA 0 0 0 ibdsc_pin HOLD VDD 0 discrim
+xint CLK RAMP ITH ibint_pin HOLD VDD 0 integ
+xdsc RAMP CLK DATA 0 0 0 ITH ibdsc_pin HOLD VDD 0 discrim
 
 .save v(vsrc) v(pdsrc) i(vsense_det) i(vsense_slc) i(vsense_int) i(vsense_dsc)
 * gear integration, because trapezoidal steps ring on the sensed line currents

@@ -371,6 +371,31 @@ Drawn slicer
 Integrator and discriminator
 ----------------------------
 
+The decision time is R_th C_i I_t/I_r plus the comparator's delay. I_r and I_t come from
+one array of 25 PMOS units (W = 2.5 um, L = 20 um, 2 nA each) in the integrator, which sends
+I_t to the discriminator on ITH. One unit is the array's diode, three give I_r and 21 give
+I_t, so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by 10 um
+plate. R_th is 17 base segments of res_high_po (W = 0.35 um, L = 160 um) with a binary trim
+of 36, 72 and 144 um, about 1.3% of the decision time a step. The comparator is a low-Vt
+PMOS pair with a mirror load and one high-impedance node, followed by an NMOS gain stage
+with a 20 nA load.
+
+The array gate holds about 4 pF, which its 2 nA diode cannot bring down from VDD in useful
+time. When HOLD falls, a short kick pulls the gate to VSS, and for about 5 to 15 us (the
+boost, timed by a copy of IB emptying a small MIM) the 21 threshold units are diodes on their
+own copies of IB, so the gate settles back from above about twenty times faster than on the
+diode alone. While HOLD is high the gate is at VDD, the diode branch and every sink are
+open, and nothing draws current.
+
+Both cells are drawn by layout/integ.py and layout/discrim.py. Devices sit in rows that end
+on one line, each row's terminals reach a channel of met3 tracks (one a net) on met2
+columns, and nets that leave a channel run on met4 spines to the right of the rows. The
+MIMs sit under their own spines below the rows. The array is five rows of seven units with
+a dummy at each end of every row, the ramp units on a diagonal through the centre. The
+comparator pair is drawn as four W = 4 um halves in the order ITH, RAMP, RAMP, ITH with a
+dummy at each end, and its mirror, gain stage and output face it across one channel. R_th
+is one bank of vertical segments joined head to head, with two dummies at each end.
+
 Short reset pulse
    An 8 ns one-shot left RAMP 0.16 V above ground after a reset from 1.5 V. A longer NMOS
    and a 5 um by 5 um MIM load give about 25 ns.
@@ -421,6 +446,158 @@ Broken model bins at ss
    2.6 nA when off at ss; the pfet_01v8 bin at W = 0.42 um, L = 20 um has a negative Pclm.
    The sign-off runs set ``ng_nomodcheck``, which hides the warning. Together they gave
    21 nA of power-down current at ss_cold, so every such device is drawn 0.55 um wide.
+
+Decision spread over mismatch, first attempt
+   The first redesign (comparator tail and mirror load of 4 um2 and 16 um2 units) passed
+   ``decision_spread`` everywhere but gave a sigma of 1.70% at tt, 2.27% at ss_cold and 2.41%
+   at ff_cold, against 1.7% at the crossings (``decision``, 30 samples each, schematic). The
+   comparator's delay of about 1.9 us goes with the square root of its tail current, and the
+   small tail mirror matched to about 8%. The tail mirror now uses W = 0.55 um, L = 20 um
+   units in moderate inversion and the mirror load 64 um2 devices, which gave 1.39% at tt,
+   1.61% at ss_cold and 1.25% at ff_hot.
+
+Array units that did not share a current density
+   A half-width array diode and a narrow NMOS copy left every array unit at 1.14 nA instead
+   of 2.5 nA (operating point at tt), because the narrow-width effect moves the threshold of
+   a 1 um device against a 2.5 um one. Every copy of a unit is now the same drawn unit.
+
+Comparator pair without headroom
+   A standard PMOS pair of W = 8 um, L = 8 um needs 0.9 V of source-gate drop at 10 nA, so
+   with V_th near 0.2 V its tail sat at 1.25 V at tt and would have had no headroom at 1.4 V.
+   The pair is low-Vt.
+
+Pair bodies on TAIL
+   With the bodies tied to TAIL, the reset step pulled TAIL and, through the ITH gate, ITH
+   to -0.23 V, and TAIL's recovery pushed charge into RAMP, whose slope then changed by a
+   factor of four within one ramp. The bodies are on VDD, and the RAMP gate's 90 fF of
+   gate-body capacitance is part of C_i.
+
+Slow comparator
+   The first comparator mirrored each branch into one output through a PMOS fold of 128 um2
+   of gate, and its delay was 5.3 us at tt. A mirror load with one high-impedance node, an
+   NMOS gain stage and a small diode that keeps the RAMP-side device out of triode give
+   1.9 us. Without the diode the RAMP-side device went into triode, its gate capacitance
+   appeared on RAMP, and the ramp slope moved by a factor of two.
+
+No operating point at ss_cold
+   The kick delay's NMOS of W = 0.42 um, L = 20 um failed to converge at ss at any supply.
+   It is W = 0.55 um, L = 16 um.
+
+Boost timer that tripped at once
+   The timer had positive feedback from TIMEDOUT onto its node. The BOOST edge coupled into
+   TIMEDOUT when HOLD fell, the feedback fired, and the boost lasted under 50 ns at tt and
+   ff_hot with the bench's 20 ns steps. The timer has no feedback now, and its copy stops by
+   itself once the node is empty.
+
+Boost sink that could not keep up with IB
+   Twenty-one sink units of W = 2 um, L = 10 um put about 2 pF on IB, which had not settled
+   when HOLD fell at ss_cold, so the boost ran at a fraction of its current. Units of
+   W = 1 um, L = 8 um hold IB near 0.7 pF. A timer copy of L = 2 um ran 4 times fast at
+   ff_hot through drain-induced barrier lowering, so the timer's own copy is L = 20 um.
+
+Currents still settling after the boost
+   The boost ends before the array gate has settled, and at tt the currents are about 1.5
+   times their final value 50 us after HOLD falls, decaying with the diode's time constant of
+   about 100 us. I_t/I_r does not depend on it, but the comparator delay and the lag of V_th
+   do. The trim bench starts from the settled operating point and the decision bench from
+   a supply ramp, so their figures at the same code differ by a few percent. This is open.
+
+Tap columns on device columns
+   The first drawing tied each tap strip to its track from the strip's centre, which fell on
+   a device's column, and LVS found GATE, K1 and B1 shorted to VDD. Tap strips now reach
+   past the row's left end and leave from there. The script also stops when two columns of
+   different nets would meet in a channel, and orders each channel's tracks so that a net
+   met from above lies over any net met from below on a nearby column.
+
+Metal 3 notches and MIM spacing
+   Via pads of 0.49 um on 0.3 um tracks left notches that failed m3.2 (24 in KLayout, 48 in
+   Magic), so tracks are 0.49 um wide. A plate rail 0.95 um under the MIMs failed capm.11
+   three times; the rail is 1.8 um down and each plate leaves at its right end.
+
+Resistor markers
+   Dummies of 160 um beside a 40 um trim segment left a 0.39 um notch between markers
+   (rpm.2). Each end's dummies now have their neighbour's length.
+
+Wiring that doubled the comparator delay
+   The first clean drawing put 111 fF of wire on RAMP in the integrator, 70 fF on DECIDE and
+   16 fF on FLIP in the discriminator, against estimates of 3, 1 and 1 fF. The comparator delay
+   at a fixed ramp went from 1.97 us on the schematic to 3.96 us extracted (tt), and the
+   decision time at trim code 3 from 9.09 us to past the end of the trim bench. Rows now end
+   next to the spines, the comparator rows face each other across one channel, the 1 um by
+   1 um feedback MIM is gone (its long wires cost more than it gave), and the gain stage's load
+   is 20 nA. The delay is 2.46 us extracted at tt.
+
+Boost timer on the extracted netlist
+   TIMER_NODE carries about 100 fF of wire to its MIM below the rows, and the boost lasted
+   60 us at tt. The timer copy is W = 5 um, L = 20 um.
+
+Comparator delay across corners
+   Rule 7 allows the comparator delay to change by 0.1 us between corners, judged at a fixed
+   25 mV/us ramp with a 10 nA bias line (``comparator`` in signoff/discrim.toml). Attempts:
+   a 64 um2 mirror load gave 2.58, 2.73 and 2.50 us at tt, ss_cold and ff_hot (schematic,
+   spread 0.23 us); a W = 2 um, L = 16 um load gave 1.97, 2.07 and 1.96 us (schematic, 0.11
+   us); the drawn cell with the 20 nA gain stage gave 2.46, 2.76 and 2.41 us (extracted,
+   0.35 us), and with the guarded wiring and trim code 3 it gives 2.34, 2.56 and 2.31 us
+   (extracted, 0.25 us). The slow corner is slower in every case. This is open. The reset
+   pulse is 0.045, 0.070 and 0.023 us (``reset`` in signoff/integ.toml, extracted).
+
+Decision spread on the extracted cells
+   With both cells drawn, ``decision`` (30 samples, extracted) gave a sigma of 1.99% at tt,
+   3.48% at ss_cold and 2.08% at ff_hot, and at the crossings 1.17% at rc_high_hot, 1.27% at
+   ss_hot and 5.13% at ff_cold, where one sample decided at 6.20 us, under the 6.5 us of the
+   window. On the schematic the same circuit gave 1.23% at tt. At ff_cold ITH dipped by 7 to
+   15 mV when the comparator output fell after the reset, about 2.5 us into the ramp, and
+   the spines of RAMP and ITH ran beside clock and latch nets (CLKB1 and CLKB3, MASTER). RAMP,
+   ITH and TDRAIN now have a free track on each side in every channel and a free spine slot
+   on each side. That gave 2.82% at ff_cold, all samples inside the window (6.81 to 7.67 us).
+
+   The figures of the drawn cells at trim code 3 (extracted, 30 samples) are below. The
+   sigma at ss_cold and at ff_cold is still missed, after the three attempts above (first
+   redesign, larger tail mirror and mirror load, guarded wiring).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Mean (us)
+        - Mean minus and plus 3 sigma (us)
+        - Sigma / mean
+        - Limit on sigma / mean
+      * - tt
+        - 9.32
+        - 8.87 to 9.77
+        - 1.60%
+        - 2.5%
+      * - ss_cold
+        - 10.78
+        - 9.96 to 11.60
+        - 2.54%
+        - 2.5%
+      * - ff_hot
+        - 7.83
+        - 7.45 to 8.21
+        - 1.62%
+        - 2.5%
+      * - rc_high_hot
+        - 11.53
+        - 10.95 to 12.11
+        - 1.69%
+        - 1.7%
+      * - ss_hot
+        - 11.37
+        - 10.92 to 11.82
+        - 1.32%
+        - 1.7%
+      * - ff_cold
+        - 7.38
+        - 6.75 to 8.00
+        - 2.82%
+        - 1.7%
+
+Trim step on the extracted netlist
+   With 40 um steps the extracted decision time moved by 0.11 to 0.14 us a code at tt, up to
+   1.53% of it. The steps are 36 um, which gives 0.11 to 0.12 us (at most 1.35%), and the
+   committed code on the extracted netlist is 3 (9.10 us).
 
 Benches
 -------
