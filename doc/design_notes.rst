@@ -213,14 +213,71 @@ Wire loads of the drawn slicer
    on the extracted cell. The output stage
    needs more current into A and B, or less swing on them, against loads of this size.
 
+Output stage strapped beside its devices
+   The output stage now sits in two rows of its own, with the mirror branch (XMS1 to XMS8)
+   at their left end. The nets A, B, OAB, X, Y, Z, ML and BL have no spine. Each has a met1
+   strap in the channels between the two rows, cut to the span of its own terminals, and
+   the straps of one net meet on a met2 riser in a column between the mirror branch and the
+   class-AB devices (A, B, OAB, ML, BL) or just before the Schmitt stage (X, Y, Z). Every
+   other net of these rows leaves on the outer side, so the rows close up around the
+   straps. The wire figures below are the Cw lines of ``signoff extract
+   signoff/slicer.toml slicer`` summed over each net, and the delay is the worst of 30
+   samples of the offset bench at tt on the extracted cell. Every step is clean in DRC and
+   matches in LVS.
+
+   ================================================= ======================== ===========
+   change                                            A / B / OAB / X / Y / Z  worst delay
+   ================================================= ======================== ===========
+   spines at the left (previous drawing)             13 / 12 / 17 / 30 / 34 / 1.01 us
+                                                     32 fF
+   output rows with local straps and one riser       9.6 / 9.1 / 12.3 / 12.1  0.73 us,
+   column                                            / 17.2 / 18.6 fF         OUT chatter
+   opposite swings never on adjacent straps, OUT     8.9 / 8.6 / 11.2 / 12.2  0.71 us
+   behind a supply track                             / 17.2 / 19.8 fF
+   second riser column for X, Y and Z                8.8 / 8.5 / 11.9 / 8.0 / 0.69 us
+                                                     11.2 / 11.9 fF
+   folded-node and tail spines beside their devices  9.1 / 8.8 / 12.0 / 8.0 / 0.67 us
+                                                     11.2 / 11.9 fF
+   other nets of the output rows to the outer        7.7 / 7.7 / 10.3 / 6.3 / 0.63 us
+   channels                                          9.6 / 11.6 fF
+   risers 1 um apart                                 7.1 / 7.1 / 10.2 / 6.1 / 0.57 us
+                                                     9.1 / 11.6 fF
+   ================================================= ======================== ===========
+
+   The local spines cut the folded nodes from 24, 18.5, 29 and 47 fF to 20, 14, 19 and
+   38.5 fF (TLF, TRF, BLF, BRF) and the tails from 39 and 31 fF to 34 and 25 fF. Three
+   tries were not kept. Separate strap halves for the two rows put 13.2 fF on A, because
+   every drop then crossed a full channel. Keeping a device's drain and gate drops apart
+   raised OAB to X coupling to 3.3 fF. A track pitch of 0.5 um gained only 0.1 fF on A.
+
+Where the delay still goes
+   On one sample (tt, sample 4) the extracted deck was rerun by hand with groups of Cw
+   lines removed. It gave 0.53 us as extracted, 0.23 us with no wire, 0.33 us without the
+   wire on A and B, 0.40 us without the wire on OAB, X, Y and Z, and 0.49 us without
+   either the folded nodes and tails or ML, BL and CM. Note that the hand run does not
+   reproduce the figure of ``signoff sim`` for the same sample (0.67 us), so only the
+   differences should be used. The 7 to 9 fF left on each of A and B cost about 0.2 us,
+   and the row ``slicer_delay`` needs nearly all of it removed, which a drawing with
+   channels of shared tracks between the two rows cannot reach. The next step is a hand-drawn output block whose
+   class-AB devices share diffusion and touch their straps directly.
+
+OUT chatter from coupled output edges
+   The first strapped drawing ran the straps of OAB and X side by side (3.0 fF between
+   them) and OUT next to TRF and BRF (1.9 and 1.6 fF). Each OUT edge kicked the slow nodes
+   back across the trip, and OUT gave two extra edges 100 to 200 ns apart in 3 of 30
+   samples at tt, so those samples had no offset figure. An empty lane or a quiet track now
+   separates straps that swing against each other, and OUT runs on the far side of the
+   channel behind the supply track. The chatter has not been seen since.
+
 Drawn slicer
    The cell is drawn by layout/slicer.py in six rows: standard NMOS bias, the low-Vt NMOS
    pair, the NMOS output stage, the PMOS output stage, the low-Vt PMOS pair and the PMOS
    bias. Each pair is in common centroid with a dummy at each end, and the sinks are split
-   in halves placed ABBA. Each net has its own met1 track in the channel beside a row, met2
-   drops to it from every terminal, and nets that span rows meet on a met3 spine at the
-   left. The cell is clean in the KLayout and Magic decks and matches its schematic (80
-   devices, 37 nets after merging), with an area of 16,706 um2.
+   in halves placed ABBA. Away from the output stage each net has its own met1 track in
+   the channel beside a row and met2 drops to it from every terminal. Nets that span rows
+   meet on a met3 spine, at the left for the bias lines and ports and beside the devices
+   for the folded nodes and tails. The cell is clean in the KLayout and Magic decks and
+   matches its schematic (80 devices, 37 nets after merging), with an area of 13,065 um2.
 
 Integrator and discriminator
 ----------------------------

@@ -21,20 +21,20 @@ ROWS = [
     ["XMS7", "XMS6", "riser", "XMA2", "XMS8", "XMC2", "XMK3", "XMO2", "XMK2", "XMW1", "schmitt", "XMT1", "XMT7", "XMT3",
      "XMD1", "XMD3", "XMK1", "XMT2"],
     ["XMS1", "XMS2", "XMK7", "XMS3", "XMS5", "riser", "XMS4", "XMA1", "XMC3", "XMO1", "XMK6", "XMW2", "XMC1",
-     "schmitt",     "XMT4", "XMK12", "XMT8", "XMT6", "XMD2", "XMD4", "XMD5", "XMT5"],
+     "schmitt", "XMT4", "XMK12", "XMT8", "XMT6", "XMD2", "XMD4", "XMD5", "XMT5"],
     P_PAIR,
     ["XMH2", "XMK8", "XMK9", "XMK10", "XMY3", "XMY5", "XMY6", "XMY1", "XMB7", "XMB8", "XMB6", "XMB19", "XMB9",
      "XMB10", "XMB13", "XMB14", "XMB12"],
 ]
 OUTPUT_ROWS = (2, 3)
 
-# The output stage's nanoampere nets are strapped by hand: each has its own met1 strap
-# beside the two output rows, and the straps of one net meet on a met2 riser. The
-# class-AB nets rise in the column between the mirror branch and the output devices,
-# and the Schmitt and buffer nets in a column just before their devices. Riser offsets
-# are from each column's left edge.
-STRAPPED = ["a", "b", "oab", "x", "y", "z", "ml", "bl"]
-RISER_X = {"ml": 0.4, "bl": 0.9, "oab": 1.6, "b": 2.6, "a": 3.6, "z": 0.4, "y": 1.4, "x": 2.4}
+# The output stage's nanoampere nets have no spine. Each has a met1 strap in the channels
+# between the two output rows, as long as its own terminals, and its straps meet on a
+# met2 riser in one of two columns: "riser" after the mirror branch and "schmitt" before
+# the Schmitt stage. Offsets are from the column's left edge.
+RISERS = {"ml": ("riser", 0.4), "bl": ("riser", 0.9), "oab": ("riser", 1.6), "b": ("riser", 2.6),
+          "a": ("riser", 3.6), "z": ("schmitt", 0.4), "y": ("schmitt", 1.4), "x": ("schmitt", 2.4)}
+STRAPPED = list(RISERS)
 RISER_COLUMN = {"riser": 4.0, "schmitt": 2.8}
 
 # Nets that swing against each other never share a boundary, because a full-swing edge
@@ -308,7 +308,7 @@ def draw(layout):
     # Each starts at the middle of its tracks and steps right until its vias clear every
     # other net's drop and riser.
     blocked = [(x, low, high) for x, low, high, net in stubs]
-    blocked += [(columns["schmitt" if net in ("x", "y", "z") else "riser"] + RISER_X[net], -1e9, 1e9) for net in STRAPPED]
+    blocked += [(columns[name] + offset, -1e9, 1e9) for name, offset in RISERS.values()]
     for net in LOCAL_SPINES:
         ys = [channels[index].y(net) for index in where[net]]
         spans = [channels[index].spans[net] for index in where[net]]
@@ -343,7 +343,8 @@ def draw(layout):
 
     # Strap the output nets and join them on their risers
     for net in STRAPPED:
-        riser = columns["schmitt" if net in ("x", "y", "z") else "riser"] + RISER_X[net]
+        name, offset = RISERS[net]
+        riser = columns[name] + offset
         lanes = [channel.y(net) for channel in channels if net in channel.spans]
         for channel in channels:
             if net not in channel.spans:
@@ -365,9 +366,8 @@ def draw(layout):
                     crossing = [stub for stub in stubs if stub[3] != net and left - 0.4 < stub[0] < right + 0.4
                                 and stub[1] < y + 0.4 and stub[2] > y - 0.4]
                     if crossing:
-                        print(f"warning: {net} drops at {left:.2f} and {right:.2f} straddle {crossing}")
-                    else:
-                        cell.box(devices.MET2, left, y - 0.16, right, y + 0.16)
+                        raise ValueError(f"{net} drops at {left:.2f} and {right:.2f} straddle {crossing}")
+                    cell.box(devices.MET2, left, y - 0.16, right, y + 0.16)
         if len(lanes) > 1:
             cell.wire("met2", riser, min(lanes), riser, max(lanes))
 
