@@ -249,6 +249,24 @@ Output stage strapped beside its devices
    tries were not kept. Separate strap halves for the two rows put 13.2 fF on A, because
    every drop then crossed a full channel. Keeping a device's drain and gate drops apart
    raised OAB to X coupling to 3.3 fF. A track pitch of 0.5 um gained only 0.1 fF on A.
+   Putting the straps of each net on the far side of the channel of the row with fewer of
+   its terminals gave 6.7 fF on A and 6.9 fF on B, but the worst delay at tt rose to
+   0.63 us, so it was not kept either.
+
+Results on the extracted cell
+   The offset bench at 30 samples on the strapped drawing gives the figures below. The
+   offset rows are met at every corner and common mode, and ``slicer_delay`` is missed at
+   every corner. The decode bench at tt and 0.3 V peak decodes without error, with a
+   gap-to-edge delay of 1.075 us (1.46 us on the previous drawing) against the 1 us of
+   the row ``delay``.
+
+   ========= ================== ==================== =========== ===================
+   corner    sigma low/mid/high mean less 3 sigma     worst delay delay range
+   ========= ================== ==================== =========== ===================
+   tt        4.0 / 2.5 / 3.8 mV 16.4 / 29.4 / 26.8 mV 0.571 us    0.431 to 0.571 us
+   ss_cold   4.8 / 2.8 / 4.4 mV  9.0 / 22.5 / 18.0 mV 0.623 us    0.451 to 0.623 us
+   ff_hot    4.0 / 2.9 / 5.0 mV 22.4 / 31.7 / 21.0 mV 0.670 us    0.470 to 0.670 us
+   ========= ================== ==================== =========== ===================
 
 Where the delay still goes
    On one sample (tt, sample 4) the extracted deck was rerun by hand with groups of Cw
