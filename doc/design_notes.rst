@@ -261,7 +261,7 @@ Results on the extracted cell
    the row ``delay``.
 
    ========= ================== ==================== =========== ===================
-   corner    sigma low/mid/high mean less 3 sigma     worst delay delay range
+   corner    sigma low/mid/high mean less 3 sigma    worst delay delay range
    ========= ================== ==================== =========== ===================
    tt        4.0 / 2.5 / 3.8 mV 16.4 / 29.4 / 26.8 mV 0.571 us    0.431 to 0.571 us
    ss_cold   4.8 / 2.8 / 4.4 mV  9.0 / 22.5 / 18.0 mV 0.623 us    0.451 to 0.623 us
