@@ -260,13 +260,13 @@ Results on the extracted cell
    gap-to-edge delay of 1.075 us (1.46 us on the previous drawing) against the 1 us of
    the row ``delay``.
 
-   ========= ================== ==================== =========== ===================
-   corner    sigma low/mid/high mean less 3 sigma    worst delay delay range
-   ========= ================== ==================== =========== ===================
-   tt        4.0 / 2.5 / 3.8 mV 16.4 / 29.4 / 26.8 mV 0.571 us    0.431 to 0.571 us
-   ss_cold   4.8 / 2.8 / 4.4 mV  9.0 / 22.5 / 18.0 mV 0.623 us    0.451 to 0.623 us
-   ff_hot    4.0 / 2.9 / 5.0 mV 22.4 / 31.7 / 21.0 mV 0.670 us    0.470 to 0.670 us
-   ========= ================== ==================== =========== ===================
+   ======= ================== ===================== =========== =================
+   corner  sigma low/mid/high mean less 3 sigma     worst delay delay range
+   ======= ================== ===================== =========== =================
+   tt      4.0 / 2.5 / 3.8 mV 16.4 / 29.4 / 26.8 mV 0.571 us    0.431 to 0.571 us
+   ss_cold 4.8 / 2.8 / 4.4 mV 9.0 / 22.5 / 18.0 mV  0.623 us    0.451 to 0.623 us
+   ff_hot  4.0 / 2.9 / 5.0 mV 22.4 / 31.7 / 21.0 mV 0.670 us    0.470 to 0.670 us
+   ======= ================== ===================== =========== =================
 
 Where the delay still goes
    On one sample (tt, sample 4) the extracted deck was rerun by hand with groups of Cw
