@@ -1,9 +1,10 @@
 * envelope detector bench, 869 MHz against 20 MHz
 .include benches/fixture.inc
 
-* Run at reltol 1e-5 with 10 ps steps. The D2 gate balances tens of nA against about 100 uA of
+* Run at reltol 1e-5 with 20 ps steps. The D2 gate balances tens of nA against about 100 uA of
 * displacement current at 869 MHz, and at reltol 1e-4 the solver's error on that current
-* charges the gate as if it were real: ss_cold at 0.8 V peak read 17.7% there and 2.2% here.
+* charges the gate as if it were real: ss_cold at 0.8 V peak read 17.7% there, 1.8% here and
+* 2.2% with 10 ps steps, which take twice the CPU time.
 .options reltol=1e-5
 
 vsrc VDD 0 {vdd}
@@ -55,7 +56,7 @@ alterparam a869 = $aguessed
 reset
 
 * match the 869 MHz pad peak to the 20 MHz one under full carrier
-tran 10p 3u 0 10p
+tran 20p 3u 0 20p
 meas tran peak20 max v(pad20) from=2.5u to=3u
 meas tran peak869 max v(pad869) from=2.5u to=3u
 let asource = $aguessed*peak20/peak869
@@ -63,7 +64,7 @@ alterparam a869 = $&asource
 reset
 
 * gap run
-tran 10p 11.2u 0 10p
+tran 20p 11.2u 0 20p
 wrdata detector.dat v(envsrc) v(env20) v(env869) v(pad20) v(pad869)
 .endc
 .end
