@@ -67,7 +67,7 @@ XMT21 TDRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 p
 
 * I_t out to the discriminator, or back onto GATE during the boost
 XMTO ITH BOOSTB TDRAIN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series switch, the drain stays under 0.4 V
-XMTB GATE BOOSTB TDRAIN VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low Vt, for the upper end of the GATE range
+XMTB GATE BOOSTB TDRAIN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard Vt, since a low-Vt switch leaks 37 nA from GATE into R_th in power-down at ff_hot
 XMTN GATE BOOST TDRAIN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; GATE sits only 0.4 V above VSS at ss_cold, where the PMOS is off
 XMBS BOOSTSINK BOOST GATE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; boost sink switch
 

@@ -10,40 +10,61 @@ draws under 0.8 uA.
 RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buffer--> CLK
                         TPAT, TM       +--[avg]-- REF -- INN                  |
                                                                               v
-[bias] --> HOLD, IB to every block     [integ] CLK --> one-shot --> reset, RAMP
-  ^ PD                                 [discrim] RAMP > V_th at CLK --buffer--> DATA
+[bias] --> HOLD, IB to every block     [integ] CLK --> one-shot --> reset, RAMP; I_t on ITH
+  ^ PD                                 [discrim] RAMP > I_t R_th at CLK --buffer--> DATA
                                                  ^ TRIM0..2
 ```
 
 ## Results
 
-sukra-demod is a first cut: every block is a transistor schematic, and nothing is drawn yet.
-The figures below come from the whole `signoff run signoff/demod.toml` that `.ci/run` made on
-2026-12-22 on the cells and benches of this revision (20 minutes on 8 cores). Every figure
-is from the schematic, with estimated wire loads; none is from an extracted layout.
+Every block is a transistor schematic. The slicer, the integrator and the discriminator are
+also drawn by `layout/draw.py` and pass the kit's DRC (KLayout and Magic) and LVS. The
+channel rows simulate the integrator and the discriminator extracted from their layouts,
+with every other block as a schematic. The drawn slicer is still too slow once extracted, so
+the channel simulates its schematic, which carries no wire load; its own configuration
+judges the extracted cell. The figures come from the whole `signoff run` of every
+configuration that `.ci/run` made from a clean clone on 2026-12-22 (RUN_NOTE).
 
-| figure | limit | value | where | met |
+| figure | limit | value | netlist | met |
 |---|---|---|---|---|
-| decoding errors at typical, 0.3 to 0.8 V peak (`decode_tt`) | 0 | 0 | tt, all four amplitudes | yes |
-| decoding errors, 0.3 to 0.8 V peak (`decode`) | 0 extracted | 0 | every corner and amplitude | schematic only, core not drawn |
-| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.84 / 0.88 / 0.71 us | tt / ss_cold / ff_hot | yes |
-| first correct edge after the supply ramp (`startup_supply`) | 60 us | 23.3 / 48.3 / 23.0 us | tt / ss_cold / ff_hot, worst amplitude | yes |
-| first correct edge after PD release (`startup_pd`) | 60 us | 35.7 / 48.4 / 23.0 us | tt / ss_cold / ff_hot, worst amplitude | yes |
-| slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 5.04 mV (mean 33.7 mV) | tt, 30 samples | yes |
-| slicer offset sigma at VDD - 0.1 V (`offset_high_cm`) | 8 mV | 5.44 mV (mean 30.7 mV) | tt, 30 samples | yes |
-| active current (`active_current`) | 0.8 uA | 0.388 / 0.406 uA | tt, 0.3 / 0.8 V peak | yes |
-| power-down current (`pd_current`) | 20 nA | 3.77 nA | ff_hot | yes |
-| bias start-up (`bias_startup`) | 20 us | 8.35 / 36.99 / 7.81 us | tt / ss_cold / ff_hot | no, open |
-| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.96 / 17.7 / 3.39% | tt / ss_cold / ff_hot, worst amplitude | no, open |
-| decision time at the committed code 3 (`trim_decision`) | 9.0 to 9.8 us | 9.10 us | tt | yes |
+| decoding errors at tt, 0.3 to 0.8 V peak (`decode_tt`) | 0 | 0 | channel | yes |
+| decoding errors, every corner, 0.3 to 0.8 V peak (`decode`) | 0 | 0 | channel | yes, slicer not extracted |
+| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | DELAY | channel | yes |
+| first correct edge after the supply ramp (`startup_supply`) | 60 us | SUPPLY | channel | yes |
+| first correct edge after PD release (`startup_pd`) | 60 us | PDREL | channel | PDMET |
+| slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 4.66 mV | slicer schematic, tt | yes |
+| slicer offset sigma at VDD - 0.1 V (`offset_high_cm`) | 8 mV | 4.29 mV | slicer schematic, tt | yes |
+| slicer offset sigma at 0.1 V, every corner (`slicer_offset_sigma`) | 8 mV | SLCSIG | slicer extracted | yes |
+| active current (`active_current`) | 0.8 uA | ACTIVE | channel, tt | yes |
+| power-down current (`pd_current`) | 20 nA | PDCUR | channel, ff_hot | yes |
+| bias start-up (`bias_startup`) | 20 us | BIAS | schematic | no, open |
+| detector match, 869 against 20 MHz (`detector_match`) | 10% | 1.39 / 1.80 / 2.42% | schematic, worst amplitude | yes |
+| decision time at the committed code 3 (`trim_decision`) | 9.0 to 9.8 us | TRIM | extracted integ and discrim, tt | yes |
 | model delay against the transistors (`model_delay`) | 15% | not built | | open |
 | test-mode logic bench, reset test and flow | | not built | | open |
-| 0.2 V peak decoded (`decode_0v2`, stretch) | 0 | 0 | every corner | yes |
+| 0.2 V peak decoded (`decode_0v2`, stretch) | 0 | 0 | channel, every corner | yes |
 
-The decision time over the eight trim codes at tt is 8.40, 8.64, 8.88, 9.10, 9.42, 9.66, 9.90
-and 10.16 us, so code 3 is the shortest at or above 9.0 us. The envelope at 0.3 V peak is
-0.317 V at tt, 0.344 V at ss_cold and 0.299 V at ff_hot (`detector`, `env_high_v`). Rows that
-are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The project's own rows:
+
+| figure | limit | value | netlist | met |
+|---|---|---|---|---|
+| offset sigma at 0.1 V, VDD/2 and VDD - 0.1 V, every corner | 8 mV | at most 6.06 mV (ss_cold, 0.1 V) | slicer schematic | yes |
+| built-in offset less 3 sigma, same points | at least 8 mV | at least 9.28 mV (ss_cold, 0.1 V) | slicer schematic | yes |
+| slicer delay for a 100 mV pull, every sample (`slicer_delay`) | 0.35 us | SLCDEL | slicer schematic | yes |
+| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | MOD | channel | yes |
+| decision time, mean plus and minus 3 sigma (`decision_spread`) | 6.5 to 12.25 us | DECSPREAD | extracted integ and discrim | yes |
+| decision time sigma over its mean (`decision_sigma`) | 2.5% (1.7% at the crossings) | DECSIG | extracted integ and discrim | DECSIGMET |
+| integrator reset pulse (`reset_pulse`) | 0.1 us | RESET | integ extracted | yes |
+| comparator delay at a fixed ramp (`comparator_delay`) | 2.27 to 2.37 us | 2.34 / 2.56 / 2.31 us | discrim extracted | no, open |
+
+Three corner figures are given as tt / ss_cold / ff_hot. "Channel" means the whole `demod`
+with the integrator and discriminator extracted and the other blocks as schematics.
+Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which
+CI prints. The design notes (doc/design_notes.rst) give the block runs behind each choice,
+and doc/design_review.rst gives the test or run for each finding of the design review.
+
+The layouts are in doc/layout_slicer.png, doc/layout_integ.png and doc/layout_discrim.png.
+Their areas are 13,065, 32,606 and 56,483 um2 (AREAS).
 
 ## Set-up and use
 
@@ -56,9 +77,11 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS` is 
 | command | what it does |
 |---|---|
 | `make demo` | installs the Python packages, decodes the four-symbol pattern at typical (0.3 V peak, change it with `VPK=0.8`) and lists each gap, its `CLK` rise and the decoded bit |
-| `make test` | installs the Python packages, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | installs the Python packages, runs the measurement tests, draws the core cells, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner.
+While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make layout`
+draws the slicer, integrator and discriminator into build/layout, and `make sweeps` runs the
+slicer's common-mode sweep and the mux's on-resistance sweep at ss_cold, outside CI.
 
 ## Ports
 
@@ -77,7 +100,8 @@ While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one c
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `demod.spice` |
+| `layout/` | `devices.py`, the device and wire primitives in klayout.db, one drawing script a drawn cell, and `draw.py`, which runs them |
 | `benches/` | ngspice benches, one a figure group, and `measure.py`, which turns their waveforms into figures |
-| `signoff/` | the sign-off configuration, the project's copy of the locked limits, and `pending` |
-| `tests/` | tests of the measurements; inputs in `tests/cases/` |
+| `signoff/` | the sign-off configurations (`demod.toml` for the channel, `crossings.toml` for the decision time at the crossings, one a drawn cell), the project's copy of the locked limits, and `pending` |
+| `tests/` | tests of the measurements, inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the design notes |
