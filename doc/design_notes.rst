@@ -40,8 +40,11 @@ Glitch on the slicer line at ss_cold
    cascode under XMR4 still 16.7%. With
    the gate of XMR4 fed from IB through a ``res_high_po`` of w = 0.35 um, l = 500 um and a
    5 um by 5 um MIM to VSS, ``bias_startup`` read 8.32, 15.72 and 7.80 us at tt, ss_cold and
-   ff_hot. This change belongs to the slicer and is not in this revision, so ``bias_startup``
-   still reads 37.0 us at ss_cold here.
+   ff_hot. The reworked slicer has no kick loop and no XMR4, and in a bias bench run of the
+   merged cells at ss_cold (``signoff sim signoff/demod.toml bias``) its line settles in
+   15.7 us. ``bias_startup`` still reads 36.1 us there, because the discriminator's line
+   now settles last (34.4 us after the ramp and 36.1 us after PD release). Its cause is not
+   found yet.
 
 Crossings of the bias
    The bias bench was also run at the crossings of the specification's ranges, with the
@@ -98,8 +101,9 @@ Detector match that depends on the tolerance
 
    That point was run again with the detector bench, changing only the tolerance and the
    step. The error does not hold, so it is numerical, and the detector itself was not
-   changed. The bench now runs at reltol = 1e-5 with 10 ps steps, which takes about 13 CPU
-   minutes a run, about as long as the old setting.
+   changed. The bench now runs at reltol = 1e-5 with 20 ps steps. The 10 ps steps move the
+   figure by 0.4 points and take twice the CPU time (about 13 CPU minutes a run), so they
+   are not used in CI.
 
    .. table:: Detector bench at ss_cold and 0.8 V peak
 
@@ -443,6 +447,15 @@ Drawn slicer
    for the folded nodes and tails. The cell is clean in the KLayout and Magic decks and
    matches its schematic (80 devices, 37 nets after merging), with an area of 13,065 um2.
 
+Channel rows on the slicer's schematic
+   With the extracted slicer in the channel, ``decode`` at tt and 0.3 V peak read a
+   gap-to-edge delay of 1.075 us and both start-up rows read 999 at tt (``signoff sim``
+   runs of the drawn cell). The channel configuration therefore simulates the slicer's
+   schematic, and the drawn cell is judged in its own configuration (offset sigma, met at
+   every corner). The schematic carries no wire load, because the cell is drawn, so the
+   channel figures are optimistic by the 7 to 10 fF on A, B and OAB. The open items list
+   this until the output stage is drawn again.
+
 Integrator and discriminator
 ----------------------------
 
@@ -673,6 +686,23 @@ Trim step on the extracted netlist
    With 40 um steps the extracted decision time moved by 0.11 to 0.14 us a code at tt, up to
    1.53% of it. The steps are 36 um, which gives 0.11 to 0.12 us (at most 1.35%), and the
    committed code on the extracted netlist is 3 (9.10 us).
+
+Power-down current of 41 nA
+   The first whole run of the merged cells read 40.7 nA of power-down current at ff_hot
+   against 20 nA. A bench with a sense source on each block's supply gave 37.3 nA in the
+   integrator. The boost switch XMTB was a low-Vt PMOS of W = 1 um, L = 0.5 um, with its
+   gate and source both at VDD in hold, and a single such device leaks 39 nA at ff_hot. It
+   carried that current from GATE through TDRAIN and ITH into R_th. XMTB is now a
+   standard-Vt PMOS, and the integrator draws 0.13 nA in power-down. The same change moved
+   the decision sigma at ss_cold from 2.54% to 2.13% (``signoff sim signoff/demod.toml
+   decision --samples 30``), while ff_cold reads 2.84% against 1.7%.
+
+First edge after PD release at ss_cold
+   In the same run ``startup_pd`` read 60.7 us at ss_cold and 0.8 V peak, where the
+   previous revision gave 48.4 us. The CLK rises after PD release come 1.33 and 1.02 us
+   after the gaps at 34.9 and 47.4 us, so both fall outside the 1 us window, and the delay
+   settles to 0.63 us later in the run. The run after the XMTB change gives the same figure.
+   The slow settling has not been traced to the slicer or to the integrator's start-up yet.
 
 Benches
 -------

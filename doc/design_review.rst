@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before the first circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below names its failing case, how serious it is,
 the fix that was built (or why there is none) and the run that covers it. Figures name their
-run and come from the schematic. A block design run is a deck that was run while the block
-was designed and is not kept in the repository; its figure is a guide, not a sign-off.
+run and say whether they come from the schematic or an extracted layout. A block design run
+is a deck that was run while the block was designed and is not kept in the repository; its
+figure is a guide, not a sign-off. Run A is the whole sign-off run of commit e14b5b2 from a
+clean clone, and run B the one of commit 2e48e01, which changed one switch of the
+integrator (both 2026-12-22); a ``signoff sim`` run is named by its command.
 
 First review of the plan
 ------------------------
@@ -32,14 +35,14 @@ First review of the plan
      - serious
      - Both input pairs are low-Vt; the PMOS pair is sized for its larger mismatch.
      - Slicer common-mode sweep at 60 mV overdrive at ss_cold, and
-       ``decode`` at 0.45 and 0.6 V at every corner. The sweep ran as a block design run only (0.37 to 0.53 us at ss_cold, over the 0.35 us budget at the ends) and is on the list of open items; ``decode`` passes at 0.45 and 0.6 V at all three corners (the CI run of 2026-12-22 named in the README).
+       ``decode`` at 0.45 and 0.6 V at every corner. The sweep is now the bench ``sweep_slicer_cm`` (``make sweeps``). On the slicer before its rework it gave 0.51 to 0.79 us at ss_cold, over the 0.35 us budget at every point, and it is on the list of open items; ``decode`` passes at 0.45 and 0.6 V at all three corners (the CI run of 2026-12-22 named in the README).
    * - R3
      - ss_cold, 0.8 V peak: a standard transmission gate carrying ENV near 0.8 V has both
        devices off and clips ENVM.
      - serious
      - The ENV leg is a low-Vt NMOS and low-Vt PMOS, both W = 2 um. The PMOS well stays on VDD, because in test mode A and Y can sit on opposite rails.
      - ``tgmux`` on-resistance sweep at ss_cold; ``decode`` prints
-       ``delay_us`` at every amplitude. The sweep ran as a block design run only (at most 22.4 kohm at ss_cold) and is on the list of open items; ``decode`` prints ``delay_us`` at every amplitude (the CI run of 2026-12-22 named in the README).
+       ``delay_us`` at every amplitude. The sweep is now the bench ``sweep_mux_ron`` (``make sweeps``): at most 22.4 kohm at 0.75 V at ss_cold, 1.1 kohm at 0 V and 3.0 kohm at VDD; ``decode`` prints ``delay_us`` at every amplitude (the CI run of 2026-12-22 named in the README).
    * - R4
      - Long symbol with res and cap high: RC grows 1.25x (ss_cold) to 1.31x (70 C), which
        leaves almost no room below the 12.5 us symbol.
@@ -134,14 +137,14 @@ Second review of the plan
        one mirror, parts beyond about 2 sigma read a long symbol as short at ss_cold, and
        no row samples it.
      - serious
-     - Not fixed. Block runs of 30 samples give 5.0% sigma on I_t/I_r at tt and 5.9% at ss_cold, from the bias outputs (about 2.8%) and the single-unit mirror steps. Larger units slow the start-up that the first cut depends on.
-     - Still open and listed; no row samples the decision time with mismatch yet.
+     - I_r and I_t come from one common-centroid array of large units in the integrator (C1 below).
+     - Now rows ``decision_spread`` and ``decision_sigma`` at every corner and crossing; see C1 below.
    * - S2
      - Nothing checks that the built-in offset exceeds the random offset; a built-in
        offset of 2 mV would pass every row.
      - serious
-     - The top mirror of the slicer was re-sized for matching, which brought the sigma to about 5 mV at tt and the built-in offset to 5.8 to 7.1 sigma there. Block runs at ss_cold give only 3.4 to 3.6 sigma.
-     - Still open and listed; a row of the project's own that judges the mean against the sigma is not written yet.
+     - The slicer was reworked for every corner (C2 below).
+     - Now rows ``offset_margin_low``, ``_mid`` and ``_high`` (mean less 3 sigma at least 8 mV) at every corner; see C2 below.
    * - S3
      - The start-up figure took the gap start of the first correct edge, so a circuit
        ready at 48 us printed 59.9 us although its edge came at 60.7 us.
@@ -158,3 +161,126 @@ Second review of the plan
        frequency and the moment TPASS is valid stated, tested with TM high at power-up and
        raised later.
      - None yet.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run, and its state
+   * - C1
+     - Decision time over mismatch: 5.0 to 5.9% sigma on I_t/I_r and 4 to 5 us of comparator
+       delay and offset at ss_cold, so about one part in ten misreads a long symbol with res
+       and cap high at 70 C.
+     - serious
+     - I_r (3 units) and I_t (21 units) come from one common-centroid array of 25 PMOS units
+       of W = 2.5 um, L = 20 um in the integrator, which sends I_t to the discriminator on
+       ITH. C_i is one 10 um by 10 um plate. R_th is 17 segments of 160 um with trim steps of
+       36 um (at most 1.35% a code). The comparator is a low-Vt pair with a mirror load and
+       an NMOS gain stage. The reset pulse is 23 to 70 ns.
+     - ``decision`` (30 samples, extracted integrator and discriminator): ``decision_spread``
+       met at every corner and crossing; ``decision_sigma`` 1.60, 2.13 and 1.62% at tt,
+       ss_cold and ff_hot (``signoff sim`` on 2e48e01), and 1.20, 1.26 and 2.84% at
+       rc_high_hot, ss_hot and ff_cold, where ff_cold misses 1.7% and is open.
+       ``comparator_delay`` moves by 0.25 us between corners against 0.1 us and is open.
+       ``reset_pulse`` met (signoff/integ.toml). ``trim_decision`` 9.05 us at code 3.
+   * - C2
+     - Slicer offset away from tt: 11.8 mV sigma at 0.1 V at ff_hot and a built-in offset of
+       only 3.4 to 3.6 sigma at ss_cold.
+     - serious
+     - The PMOS pair's wells go to VDD, which lifts the tail out of triode at ff_hot. Tails
+       of 30 nA, sinks of 37.5 nA, and an NMOS pair of 8 units against 2.
+     - ``offset`` at every corner with a mid-supply phase, 30 samples (run A, slicer
+       schematic): sigma at most 6.06 mV and mean less 3 sigma at least 9.28 mV, both at
+       ss_cold and 0.1 V. The drawn slicer, extracted, keeps the offset rows (sigma at most
+       5.0 mV, margin at least 8.97 mV, ``signoff sim`` runs recorded in the design notes).
+   * - C3
+     - ``bias_startup`` 37 us at ss_cold, from a glitch on the slicer's bias line.
+     - serious
+     - The glitch came from the kick node XH through the gate of its 2 nA load XMR4. The
+       kick loop is removed, and the slicer line now settles in 15.7 us at ss_cold. The
+       discriminator's line now settles last (36.1 us).
+     - ``bias`` at every corner (run A): 16.8, 36.1 and 7.8 us. Open.
+   * - C4
+     - ``detector_match`` 17.7% at ss_cold and 0.8 V peak, moving with the tolerance.
+     - serious
+     - At reltol 1e-5 the error falls to 1.8% (20 ps steps) and 2.2% (10 ps steps), so it
+       was numerical. The bench runs at reltol 1e-5 with 20 ps steps and the detector is
+       unchanged.
+     - ``detector`` at every corner and both amplitudes (run A): 1.21 to 2.42%.
+   * - C5
+     - Slow class-AB edges, supply peaks at start-up, and no row on the current under a
+       command.
+     - serious
+     - The kick loop is replaced by a current-starved Schmitt stage after OAB, which brings
+       OAB to 50 to 107 ns on the schematic. The start-up peaks were traced to the two HOLD
+       edges (the HOLDLATE capacitors and the HOLD pull-ups, 0.45 to 0.95 pC an edge).
+     - ``active`` prints ``modulated_ua`` over eight settled short symbols, row
+       ``modulated_current`` (run A: at most 0.797 uA, at ff_hot and 0.8 V peak);
+       ``startup`` prints ``charge_nc`` (0.054 nC at ss_cold and 0.8 V peak, 0.091 nC at
+       ff_hot). The extracted slicer's OAB and X edges (270 to 400 ns and 240 ns) are open.
+   * - C6
+     - The R2 and R3 sweeps could not be repeated.
+     - serious
+     - Both are benches with tested measurements, run by ``make sweeps``.
+     - Results in the R2 and R3 rows above.
+   * - C7
+     - ``decode`` counted as extracted while nothing was drawn.
+     - minor
+     - The slicer, integrator and discriminator are drawn, DRC-clean and LVS-matched. The
+       channel rows simulate the integrator and discriminator extracted, and the slicer's
+       schematic, because the extracted slicer is too slow.
+     - ``decode`` (run A): no error at any corner and amplitude. The slicer's extraction is
+       on the list of open items.
+   * - C8
+     - The trim centres the decision at tt but cannot absorb the process spread.
+     - minor
+     - The committed code 3 is one code for every part, chosen on the extracted netlist.
+     - ``trim`` (``signoff sim`` on 2e48e01): 8.71 to 9.49 us over the eight codes at tt,
+       9.05 us at code 3.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run, and its state
+   * - D1
+     - A 3.5% trim step and 1.8% sigma let rc_high_hot reach 12.53 us.
+     - serious
+     - Trim steps of at most 1.35% on the extracted netlist, code chosen there.
+     - ``decision_spread`` at rc_high_hot: 11.25 to 11.83 us over 30 samples, sigma 1.20%
+       (``signoff sim signoff/crossings.toml decision`` on 2e48e01).
+   * - D2
+     - A +4 sigma part had no overdrive left, and no row ran the slicer's delay with
+       mismatch.
+     - serious
+     - ENV_high stays at 0.344 V at 0.3 V peak at ss_cold. The offset bench has a step phase
+       of 100 mV at 0.1 V common mode.
+     - ``slicer_delay`` on the slicer's schematic: met at every corner and sample, worst
+       0.333 us (run A). On the extracted slicer it reads 0.57 to 0.67 us and is open.
+   * - D3
+     - ``modulated_ua`` averaged over the whole decode pattern would read low.
+     - serious
+     - The figure averages eight settled short symbols only, and reads 999 unless every gap
+       in the window gives one CLK rise.
+     - ``modulated_current`` at every corner (run A): 0.485 to 0.797 uA.
+   * - D4
+     - One common-centroid array could not span two separately drawn cells, and dropping
+       ``Cw_*`` would drop RAMP's wire.
+     - serious
+     - The array sits in the integrator and I_t leaves on ITH. RAMP and ITH keep 10 fF
+       each of estimated wire in cells/demod.spice.
+     - ``decision`` and ``trim`` on the extracted cells, as above.
