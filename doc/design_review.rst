@@ -185,7 +185,7 @@ Review of the first cut
        36 um (at most 1.35% a code). The comparator is a low-Vt pair with a mirror load and
        an NMOS gain stage. The reset pulse is 23 to 70 ns.
      - ``decision`` (30 samples, extracted integrator and discriminator): ``decision_spread``
-       met at every corner and crossing; ``decision_sigma`` 1.60, 2.13 and 1.62% at tt,
+       met at every corner and crossing; ``decision_sigma`` 2.10, 2.13 and 1.54% at tt,
        ss_cold and ff_hot (``signoff sim`` on 2e48e01), and 1.20, 1.26 and 2.84% at
        rc_high_hot, ss_hot and ff_cold, where ff_cold misses 1.7% and is open.
        ``comparator_delay`` moves by 0.25 us between corners against 0.1 us and is open.
@@ -199,7 +199,8 @@ Review of the first cut
      - ``offset`` at every corner with a mid-supply phase, 30 samples (run A, slicer
        schematic): sigma at most 6.06 mV and mean less 3 sigma at least 9.28 mV, both at
        ss_cold and 0.1 V. The drawn slicer, extracted, keeps the offset rows (sigma at most
-       5.0 mV, margin at least 8.97 mV, ``signoff sim`` runs recorded in the design notes).
+       5.0 mV, margin at least 8.97 mV, ``signoff sim`` runs recorded in the design notes), and its
+       own row ``slicer_offset_sigma`` reads 5.88, 7.49 and 5.93 mV at tt, ss_cold and ff_hot (run B).
    * - C3
      - ``bias_startup`` 37 us at ss_cold, from a glitch on the slicer's bias line.
      - serious
@@ -261,7 +262,7 @@ Review of the revised plan
      - A 3.5% trim step and 1.8% sigma let rc_high_hot reach 12.53 us.
      - serious
      - Trim steps of at most 1.35% on the extracted netlist, code chosen there.
-     - ``decision_spread`` at rc_high_hot: 11.25 to 11.83 us over 30 samples, sigma 1.20%
+     - ``decision_spread`` at rc_high_hot: samples from 11.25 to 11.83 us, mean less and plus 3 sigma 11.11 and 11.94 us, sigma 1.20%
        (``signoff sim signoff/crossings.toml decision`` on 2e48e01).
    * - D2
      - A +4 sigma part had no overdrive left, and no row ran the slicer's delay with
