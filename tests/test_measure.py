@@ -6,11 +6,9 @@ import sys
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import measure  # noqa: E402
+import measure
 
-CASES = os.path.join(ROOT, "tests", "cases")
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 STEP = 5e-9
 VDD = 1.5
 

@@ -2,16 +2,13 @@
 
 import os
 import shutil
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import measure  # noqa: E402
+import measure
 
-CASES = os.path.join(ROOT, "tests", "cases")
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 VDD = 1.5
 STEP_AT = 98e-6
 NAMES = ["time", "v(inp)", "v(inn)", "v(out)", "v(vb)", "v(stepmark)"]
