@@ -1,7 +1,7 @@
 """Discriminator layout."""
 
 import devices as dv
-from integ import Floor, build, finish, read_devices
+from integ import SENSITIVE, Floor, build, finish, read_devices
 
 # comparator pair, each half of W = 8 um as two W = 4 um devices: A on ITH, B on RAMP
 PAIR = "XABBAX"
@@ -14,16 +14,20 @@ CORE_RIGHT = ["XMO1P", "XMO2P", "XMGS", "XMGS2"]
 CORE_N = ["XM3", "XM4", "XM6", "XMHD", "XM5", "XMHF", "XMO1N", "XMO2N"]
 CORE = set(CORE_LEFT + CORE_RIGHT + CORE_N)
 
-# R_th bank: dummies at both ends, then the chain from ITH down to VSS
+# R_th bank, left to right: B base segment in chain order, 2, 1 and 0 the trim segments of
+# TRIM2 (two halves), TRIM1 and TRIM0, placed about the centre so that the trim and base
+# segments share a centroid; dummies are added at both ends
+BANK = "BBBB2BBBB1B0BBBB2BBBB"
+TRIM_SEGMENTS = {"2": ["XRT2A", "XRT2B"], "1": ["XRT1"], "0": ["XRT0"]}
 DUMMIES = 2
 
 
 def resistor_bank(cell, floor, chain, x, y, below, above, outside):
     """A bank of vertical res_high_po segments joined head to head by met1, with dummies at both ends.
 
-    chain lists (length, bottom net, top net) in order. A head that meets the next segment's
-    head at the same height is joined by a met1 bar, and every other named node goes to a
-    track: the bottom heads in channel below, the top heads in channel above.
+    chain lists (length, bottom net, top net) in the order drawn. A head that meets the next
+    segment's head at the same height is joined by a met1 bar, and every other named node goes
+    to a track: the bottom heads in channel below, the top heads in channel above.
     """
     # each end's dummies are as long as their neighbour, so the markers step only one way
     segments = ([(chain[0][0], "VSS", "VSS")] * DUMMIES + chain + [(chain[-1][0], "VSS", "VSS")] * DUMMIES)
@@ -58,12 +62,20 @@ def resistor_bank(cell, floor, chain, x, y, below, above, outside):
     outline = drawn[0][0].outline.union(drawn[-1][0].outline)
     for device, *_ in drawn:
         outline = outline.union(device.outline)
+
+    # fill the markers over the shorter segments, whose notches would fail rpm.2
+    side = 0.5 * (dv.RES_PITCH - dv.RES_WIDTH)
+    cell.box(dv.RPM, outline.left, outline.bottom, outline.right, outline.top)
+    cell.box(dv.PSDM, outline.left + 0.46 - side, outline.bottom + 0.09, outline.right - 0.46 + side, outline.top - 0.09)
     return outline
 
 
 def draw(layout):
     cell = dv.Cell(layout, "discrim")
-    floor = Floor(cell)
+
+    # IB runs between VSS shield tracks, because a latch edge coupled into it shows up as a
+    # spike of displacement current in the bias line
+    floor = Floor(cell, SENSITIVE, shielded={"IB"})
     floor.rows = []
     parts = read_devices("cells/discrim.spice", "discrim")
 
@@ -75,7 +87,7 @@ def draw(layout):
             mims.append((device, nets, sizes))
             continue
         if model == "res_high_po":
-            chain.append((sizes["l"], nets[0], nets[1]))
+            chain.append((device, sizes["l"], nets[0], nets[1]))
             continue
         if device in ("XM1", "XM2"):
             continue
@@ -88,16 +100,21 @@ def draw(layout):
             (logic_p if model.startswith("pfet") else logic_n).append(entry)
     logic_p.sort(key=lambda entry: entry[0])
 
-    # orient the chain so that each segment starts where the last one ended
-    oriented = []
+    # orient the chain so that each segment starts where the last one ended, on the same side
+    oriented = {}
     node = "ITH"
-    for length, first, second in chain:
+    for index, (device, length, first, second) in enumerate(chain):
         far = second if first == node else first
-        if len(oriented) % 2 == 0:
-            oriented.append((length, node, far))
-        else:
-            oriented.append((length, far, node))
+        oriented[device] = (length, node, far) if index % 2 == 0 else (length, far, node)
         node = far
+
+    # place the segments by the bank pattern
+    trims = {device for names in TRIM_SEGMENTS.values() for device in names}
+    base = [device for device, *_ in chain if device not in trims]
+    queues = {"B": base, **{code: list(names) for code, names in TRIM_SEGMENTS.items()}}
+    if set(BANK) != set(queues) or any(BANK.count(code) != len(names) for code, names in queues.items()):
+        raise ValueError("the R_th bank pattern does not match the schematic's segments")
+    placed = [oriented[queues[code].pop(0)] for code in BANK]
 
     pair = [("pfet_01v8_lvt", 4, 8, "VDD", "VDD", "VDD") if code == "X" else
             ("pfet_01v8_lvt", 4, 8) + PAIR_DEVICES[code] for code in PAIR]
@@ -116,9 +133,9 @@ def draw(layout):
 
     # R_th above the rows, between its two channels
     below = floor.top
-    count = len({net for _, bottom, _ in oriented for net in (bottom,)}) + 2
-    base = below + 1.2 + count * 0.9 + 2.0
-    outline = resistor_bank(cell, floor, oriented, 0.0, base, "R0", "R1", ("ITH", "T2", "T1", "T0", "VSS"))
+    count = len({bottom for _, bottom, _ in placed}) + 2
+    bank = below + 1.2 + count * 0.9 + 2.0
+    outline = resistor_bank(cell, floor, placed, 0.0, bank, "R0", "R1", ("ITH", "T2", "T1", "T0", "VSS"))
     floor.rows.append(outline)
     bottoms["R0"] = below
     bottoms["R1"] = outline.top + 0.5

@@ -35,8 +35,10 @@ UNIT_NETS = {"B": "IB", "F": "FEED", "S": "BOOSTSINK"}
 class Floor:
     """Rows of devices, a channel of met3 tracks over each, met4 spines on the right."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, sensitive=SENSITIVE, shielded=()):
         self.cell = cell
+        self.sensitive = set(sensitive) | set(shielded)
+        self.shielded = set(shielded)
         self.stubs = {}
         self.spines = {}
         self.spine_ends = {}
@@ -82,10 +84,10 @@ class Floor:
             placed.add(first)
         tracks, slot = {}, 0
         for net in nets:
-            if net in SENSITIVE and slot:
+            if net in self.sensitive and slot:
                 slot += 1
             tracks[net] = bottom + CHANNEL_MARGIN + slot * TRACK_PITCH
-            slot += 2 if net in SENSITIVE else 1
+            slot += 2 if net in self.sensitive else 1
         self.heights[name] = 2 * CHANNEL_MARGIN + max(0, slot - 1) * TRACK_PITCH
 
         # every stub is a met2 column from its terminal to its track
@@ -119,6 +121,23 @@ class Floor:
             self.cell.via(spine, track, "met3", "met4")
             low_end, high_end = self.spine_ends.get(net, (track, track))
             self.spine_ends[net] = (min(low_end, track), max(high_end, track))
+
+        # VSS tracks in the free slots beside a shielded net, as long as its own track
+        taken = set(round(track, 3) for track in tracks.values())
+        shields = {}
+        for net in self.shielded & set(spans):
+            low, high = spans[net]
+            end = self.spines.get(net, high + 0.1)
+            for y in (tracks[net] - TRACK_PITCH, tracks[net] + TRACK_PITCH):
+                if round(y, 3) in taken or y < bottom + CHANNEL_MARGIN - 0.01:
+                    continue
+                left, right = shields.get(round(y, 3), (low - 0.1, end))
+                shields[round(y, 3)] = (min(left, low - 0.1), max(right, end))
+        for y, (left, right) in shields.items():
+            spine = self.spines["VSS"]
+            self.cell.wire("met3", min(left, spine), y, max(right, spine), y, 0.49)
+            self.cell.via(spine, y, "met3", "met4")
+            self.reach("VSS", y)
         return bottom + 2 * CHANNEL_MARGIN + max(0, len(nets) - 1) * TRACK_PITCH
 
     def reach(self, net, y):
@@ -216,7 +235,7 @@ def build(cell, floor, plan):
     for step in plan:
         if step[0] == "channel":
             bottoms[step[1]] = cursor
-            guards = 2 * len(nets.get(step[1], set()) & SENSITIVE)
+            guards = 2 * len(nets.get(step[1], set()) & floor.sensitive)
             cursor += channel_height(len(nets.get(step[1], ())) + guards)
         elif step[0] == "tap":
             pending_taps.append(step)
@@ -325,17 +344,17 @@ def finish(cell, floor, bottoms, mims, ports):
 
     # one spine a net that spans channels, is a port, or meets a plate
     column = right + 3.0
-    guarded = [floor.spines[net] for net in SENSITIVE if net in floor.spines]
+    guarded = [floor.spines[net] for net in floor.sensitive if net in floor.spines]
     for net in sorted(channels):
         if net in floor.spines or (len(channels[net]) < 2 and net not in ports):
             continue
-        clearance = 2 * SPINE_PITCH if net in SENSITIVE else SPINE_PITCH
+        clearance = 2 * SPINE_PITCH if net in floor.sensitive else SPINE_PITCH
         while (any(abs(column - taken) < clearance - 0.01 for taken in reserved)
                or any(abs(column - taken) < 2 * SPINE_PITCH - 0.01 for taken in guarded)):
             column += SPINE_PITCH
         floor.spine(net, column)
         reserved.append(column)
-        if net in SENSITIVE:
+        if net in floor.sensitive:
             guarded.append(column)
         column += SPINE_PITCH
 
