@@ -80,6 +80,21 @@ XMHS SOURCE HOLDB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=
 XMHF FLIP HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks FLIP low, its load is off
 XMHD DECIDE HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks DECIDE low
 
+* kick SOURCE to VSS for a moment after HOLD falls
+* On its own 10 nA diode branch SOURCE took about 20 us to come down from VDD at ss_cold, and
+* the comparator missed the first decisions. After the kick the diode pulls it back up in a
+* few microseconds, so the tail and load currents settle from above.
+XMKDP HOLDSLOW HOLDB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; logic length
+XMKDN HOLDSLOW HOLDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=16 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; long, sets the kick width, the 0.42 um bin fails to converge at ss
+XCKD HOLDSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; kick width load
+XMKIP HOLDSLOWB HOLDSLOW VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; logic length
+XMKIN HOLDSLOWB HOLDSLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMKN1 K1 HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair of the NOR
+XMKN2 KICK HOLDSLOWB K1 VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair of the NOR
+XMKN3 KICK HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMKN4 KICK HOLDSLOWB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length
+XMKS SOURCE KICK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties SOURCE well inside the kick at every corner
+
 * clock phases
 XMC1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; logic length
 XMC1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic length

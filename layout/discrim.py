@@ -75,7 +75,7 @@ def draw(layout):
 
     # IB runs between VSS shield tracks, because a latch edge coupled into it shows up as a
     # spike of displacement current in the bias line
-    floor = Floor(cell, SENSITIVE, shielded={"IB"})
+    floor = Floor(cell, SENSITIVE, shielded={"IB", "SOURCE"})
     floor.rows = []
     parts = read_devices("cells/discrim.spice", "discrim")
 
