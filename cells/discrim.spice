@@ -20,23 +20,23 @@ XMGS2 FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.159
 
 * R_th, base and binary trim segments
 * I_t from the integrator's array sets V_th = I_t R_th near 0.15 V; a high bit opens its switch and adds its segment
-XRB1 ITH RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; narrowest width for the most ohms per area
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
-XRB17 RB16 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; base segment
+XRB1 ITH RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; narrowest width for the most ohms per area
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
+XRB17 RB16 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; base segment
 XRT2A T2 T2M VSS sky130_fd_pr__res_high_po w=0.35 l=72 ; four trim steps with its twin
 XRT2B T2M T1 VSS sky130_fd_pr__res_high_po w=0.35 l=72 ; second half of the four steps
 XRT1 T1 T0 VSS sky130_fd_pr__res_high_po w=0.35 l=72 ; two trim steps
