@@ -42,27 +42,55 @@ Glitch on the slicer line at ss_cold
    5 um by 5 um MIM to VSS, ``bias_startup`` read 8.32, 15.72 and 7.80 us at tt, ss_cold and
    ff_hot. The reworked slicer has no kick loop and no XMR4, and in a bias bench run of the
    merged cells at ss_cold (``signoff sim signoff/demod.toml bias``) its line settles in
-   15.7 us. ``bias_startup`` still reads 36.1 us there, because the discriminator's line
-   now settles last (34.4 us after the ramp and 36.1 us after PD release). Its cause is not
-   found yet.
+   15.7 us. The discriminator's line then settled last (see the next note).
+
+Discriminator line kicked by its master latch
+   With the drawn discriminator, ``bias_startup`` read 36.1 us at ss_cold, while the same
+   bench on the schematic read 15.7 us. IBDSC left its 10% band for about 50 ns at 34.5 us
+   after the ramp and 36.1 us after PD release, down to 7.4 nA. Both times the comparator
+   output rose for the first time after HOLD fell, and MASTER followed it through the open
+   master latch. In the extracted cell MASTER had 5.2 fF to IB, because their met3 tracks
+   ran one pitch apart from the logic row to the spines, and the wire and drain capacitance
+   at the bias output then took about 2.4 nA of displacement current, as on the slicer line
+   above.
+
+   IB now runs between two VSS shield tracks in every channel and keeps a free spine slot on
+   each side (``shielded`` in layout/integ.py), which leaves 0.8 fF to MASTER. A free track
+   on each side without the shields left 3.0 fF, and moving the bias-line devices to the
+   right end of the row raised it to 7.7 fF, because the tracks of both nets then ran beside
+   each other in two channels. With the shields the excursion is gone, and
+   ``bias_startup`` reads 8.65, 15.85 and 7.80 us at tt, ss_cold and ff_hot
+   (``signoff sim signoff/demod.toml bias --corner CORNER``, integrator and discriminator
+   extracted). The last line to settle is now the integrator's, after the HOLD edge.
+
+   The comparator rose that late because its tail mirror gate SOURCE came down from VDD on
+   its own 10 nA diode branch, which took about 20 us at ss_cold. In a run with a CLK rise
+   every 12.5 us the first decision after HOLD fell came too late there. The discriminator
+   now kicks SOURCE to VSS for a moment when HOLD falls, as the integrator does with its
+   array gate, and the diode brings it back within a few microseconds. A run of the decision
+   bench's deck at 2 ns steps with a CLK rise every 12.5 us (nominal, code 5) now decides
+   10.81 us after the first CLK rise that follows HOLD by more than a ramp, against 10.76 to
+   10.81 us for the later ones.
 
 Crossings of the bias
-   The bias bench was also run at the crossings of the specification's ranges, with the
-   cells of this revision and with the slicer copy whose XMR4 gate is filtered. Both ss runs
-   with low passives miss or nearly miss 20 us for the same reason as ss_cold, and meet it
-   with the filtered gate.
+   The bias bench was also run at the crossings of the specification's ranges, first with
+   the cells of the slicer's rework and a slicer copy whose XMR4 gate is filtered, and now
+   with the reworked slicer and the shielded discriminator (extracted integrator and
+   discriminator, from a configuration that adds these corners to signoff/demod.toml and is
+   not kept). Every crossing meets 20 us.
 
-   .. table:: ``bias_startup`` at the crossings, schematic (us)
+   .. table:: ``bias_startup`` at the crossings (us)
 
-      ================================================  ==============  ==================
-      corner                                            this revision   filtered XMR4 gate
-      ================================================  ==============  ==================
-      ss_cold (ss, 1.4 V, -20 C, res and cap high)      36.99           15.72
-      ff_hot at 1.4 V (ff, 70 C, res and cap low)       8.09            8.11
-      ff, 1.4 V, 70 C, res and cap high                 9.40            9.40
-      ss, 1.4 V, -20 C, res and cap low                 25.24           9.06
-      ss, 1.95 V, -20 C, res and cap low                18.45           6.53
-      ================================================  ==============  ==================
+      ================================================  =========  ===========  ============
+      corner                                            first      filtered     shielded
+                                                        rework     XMR4 gate    IB
+      ================================================  =========  ===========  ============
+      ss_cold (ss, 1.4 V, -20 C, res and cap high)      36.99      15.72        15.85
+      ff_hot at 1.4 V (ff, 70 C, res and cap low)       8.09       8.11         8.17
+      ff, 1.4 V, 70 C, res and cap high                 9.40       9.40         14.05
+      ss, 1.4 V, -20 C, res and cap low                 25.24      9.06         9.25
+      ss, 1.95 V, -20 C, res and cap low                18.45      6.53         6.52
+      ================================================  =========  ===========  ============
 
 Envelope detector, mux and averager
 -----------------------------------
@@ -466,7 +494,8 @@ I_t, so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by
 plate. R_th is 17 base segments of res_high_po (W = 0.35 um, L = 160 um) with a binary trim
 of 36, 72 and 144 um, about 1.3% of the decision time a step. The comparator is a low-Vt
 PMOS pair with a mirror load and one high-impedance node, followed by an NMOS gain stage
-with a 20 nA load.
+with a 20 nA load. Its tail and gain-stage load mirror from a gate SOURCE that is kicked to
+VSS when HOLD falls, like the array gate below.
 
 The array gate holds about 4 pF, which its 2 nA diode cannot bring down from VDD in useful
 time. When HOLD falls, a short kick pulls the gate to VSS, and for about 5 to 15 us (the
@@ -482,7 +511,14 @@ MIMs sit under their own spines below the rows. The array is five rows of seven 
 a dummy at each end of every row, the ramp units on a diagonal through the centre. The
 comparator pair is drawn as four W = 4 um halves in the order ITH, RAMP, RAMP, ITH with a
 dummy at each end, and its mirror, gain stage and output face it across one channel. R_th
-is one bank of vertical segments joined head to head, with two dummies at each end.
+is one bank of 21 vertical segments with two dummies at each end. The trim segments are
+interleaved with the base segments about the centre of the bank (TRIM2's two halves at the
+fifth place from each end, TRIM1 and TRIM0 on either side of the middle base segment), so
+the trim steps share the base's centroid. Segments that sit side by side in the chain are
+joined head to head by met1, the others meet on met3 tracks above and below the bank, and
+the implant and resistor markers cover the whole bank so that the shorter trim segments leave
+no notch. The discriminator's IB and SOURCE run between VSS shield tracks (see the Bias
+section).
 
 Short reset pulse
    An 8 ns one-shot left RAMP 0.16 V above ground after a reset from 1.5 V. A longer NMOS
@@ -584,11 +620,48 @@ Boost sink that could not keep up with IB
    ff_hot through drain-induced barrier lowering, so the timer's own copy is L = 20 um.
 
 Currents still settling after the boost
-   The boost ends before the array gate has settled, and at tt the currents are about 1.5
-   times their final value 50 us after HOLD falls, decaying with the diode's time constant of
-   about 100 us. I_t/I_r does not depend on it, but the comparator delay and the lag of V_th
-   do. The trim bench starts from the settled operating point and the decision bench from
-   a supply ramp, so their figures at the same code differ by a few percent. This is open.
+   After the boost the ramp and threshold currents are about 1.5 to 2.5 times their final
+   value and settle with a time constant of about 125 us at tt. The array gate holds about
+   7 pF (C n U_T over the diode's 2 nA gives that time constant). While the boost runs, the
+   22 diode units carry 44 nA at the same current density, so the gate settles 22 times
+   faster, with a time constant of about 6 us at tt and at ss_cold. The boost, however,
+   lasts only 4.3 us at tt and 9.4 us at ss_cold, and the excess left when it ends can only
+   drain through the single diode. In a run with the boost held on (the timer's MIM made
+   30 um by 30 um) the ramp slope came within 5% of its final value 22 us after HOLD fell at
+   tt and 17 us at ss_cold, and within 2% after 27 and 22 us.
+
+   A boost that long was tried with the timer copy made of two line units of W = 1 um,
+   L = 8 um and a 6 um by 6 um timer MIM. It lasted 15.4, 30.5 and 9.3 us at tt, ss_cold and
+   ff_hot, so the corners still differ by a factor of two. Sixty microseconds after the
+   supply ramp the currents were still 12%, 4% and about 20% high, the end of the boost
+   itself lifted them by about 4%, and at ss_cold the threshold stayed at zero until 44 us
+   after the supply passed 1.4 V, which leaves the start-up rows no margin. The two units
+   also shared their drain charge with the timer node when HOLD fell, which cut the first
+   try to 2.0 us at tt. The change was not kept.
+
+   Because I_t/I_r is right from the first ramp, the decision time moves far less than the
+   currents. Runs of the decision bench's deck at 2 ns steps with a CLK rise every 12.5 us
+   from 16 us on (nominal, code 5, extracted cells) give the decision times below, from the
+   first CLK rise whose ramp starts after the boost to 180 us. They move by 3 to 5% while
+   the currents settle, towards the settled value of the trim bench. The nominal decision
+   stays inside the window of 6.5 to 12.25 us throughout, but at rc_high_hot the first
+   decision after the boost comes only 0.1 us inside the long end, and at ff_cold the
+   decisions drift towards the short end as the currents settle. The decision bench takes
+   its single ramp at 60 us, so it sees neither extreme, and ``mirror_settling`` stays open.
+   The ff_cold run also gave one decision of 6.93 us at 153.5 us, between 7.27 and 7.24 us,
+   which has not been traced.
+
+   .. table:: Nominal decision time while the mirrors settle (us)
+
+      ===========  ==========  ==========  ============  ===========================
+      corner       first       at 66 us    at 178.5 us   settled (trim bench, 2 ns)
+      ===========  ==========  ==========  ============  ===========================
+      tt           9.43        9.38        9.17          9.09
+      ss_cold      10.81       10.81       10.76         n.a.
+      ff_hot       8.04        7.86        7.64          n.a.
+      rc_high_hot  12.16       11.78       11.60         n.a.
+      ff_cold      7.54        7.44        7.20          n.a.
+      ===========  ==========  ==========  ============  ===========================
 
 Tap columns on device columns
    The first drawing tied each tap strip to its track from the strip's centre, which fell on
@@ -626,8 +699,18 @@ Comparator delay across corners
    spread 0.23 us); a W = 2 um, L = 16 um load gave 1.97, 2.07 and 1.96 us (schematic, 0.11
    us); the drawn cell with the 20 nA gain stage gave 2.46, 2.76 and 2.41 us (extracted,
    0.35 us), and with the guarded wiring and trim code 3 it gives 2.34, 2.56 and 2.31 us
-   (extracted, 0.25 us). The slow corner is slower in every case. This is open. The reset
-   pulse is 0.045, 0.070 and 0.023 us (``reset`` in signoff/integ.toml, extracted).
+   (extracted, 0.25 us). With the shields, the kick on SOURCE and trim code 5 it gives
+   2.37, 2.59 and 2.34 us (extracted, 0.25 us), so tt now also lies just above the window of
+   2.27 to 2.37 us. The slow corner is slower in every case. This is open. The reset pulse
+   is 0.045, 0.069 and 0.020 us (``reset`` in signoff/integ.toml, extracted).
+
+Tail mirror gate beside the latch
+   In the extracted discriminator SOURCE had 11.8 fF to STORED, 9.5 fF to SLAVEF, 5.7 fF to
+   TAIL and 4.5 fF to RAMP, because its spine ran between the latch spines. An edge of
+   STORED alone moves SOURCE by about 30 mV on its 0.5 pF. SOURCE now runs between VSS
+   shield tracks with a free spine slot on each side, which leaves 3.6, 3.2, 0.3 and 0.2 fF.
+   At 2 ns steps the decision time at code 4 is 8.95 us without the shield and 8.97 us with
+   it.
 
 Decision spread on the extracted cells
    With both cells drawn, ``decision`` (30 samples, extracted) gave a sigma of 1.99% at tt,
@@ -639,53 +722,92 @@ Decision spread on the extracted cells
    ITH and TDRAIN now have a free track on each side in every channel and a free spine slot
    on each side. That gave 2.82% at ff_cold, all samples inside the window (6.81 to 7.67 us).
 
-   The figures of the drawn cells at trim code 3 (extracted, 30 samples) are below. The
-   sigma at ss_cold and at ff_cold is still missed, after the three attempts above (first
-   redesign, larger tail mirror and mirror load, guarded wiring).
+   The table gives the drawn cells at trim code 3 before the discriminator's shields,
+   kick and interleaved R_th, and at code 5 after them (``signoff sim signoff/demod.toml
+   decision --corner tt,ss_cold,ff_hot --samples 30`` and the same on
+   signoff/crossings.toml, extracted integrator and discriminator). Both include the time
+   step error described below. At ff_cold the sigma and the lower end of the spread are
+   missed, after the three attempts above (first redesign, larger tail mirror and mirror
+   load, guarded wiring); every one of its 30 samples still decides inside the window
+   (6.64 to 7.71 us).
 
    .. list-table::
       :header-rows: 1
 
       * - Case
-        - Mean (us)
-        - Mean minus and plus 3 sigma (us)
-        - Sigma / mean
+        - Code 3, mean and 3 sigma range (us)
+        - Code 3, sigma / mean
+        - Code 5, mean and 3 sigma range (us)
+        - Code 5, sigma / mean
         - Limit on sigma / mean
       * - tt
-        - 9.32
-        - 8.87 to 9.77
+        - 9.32, 8.87 to 9.77
         - 1.60%
+        - 9.44, 8.99 to 9.88
+        - 1.57%
         - 2.5%
       * - ss_cold
-        - 10.78
-        - 9.96 to 11.60
+        - 10.78, 9.96 to 11.60
         - 2.54%
+        - 10.88, 10.14 to 11.62
+        - 2.26%
         - 2.5%
       * - ff_hot
-        - 7.83
-        - 7.45 to 8.21
+        - 7.83, 7.45 to 8.21
         - 1.62%
+        - 7.86, 7.44 to 8.28
+        - 1.79%
         - 2.5%
       * - rc_high_hot
-        - 11.53
-        - 10.95 to 12.11
+        - 11.53, 10.95 to 12.11
         - 1.69%
+        - 11.72, 11.31 to 12.12
+        - 1.15%
         - 1.7%
       * - ss_hot
-        - 11.37
-        - 10.92 to 11.82
+        - 11.37, 10.92 to 11.82
         - 1.32%
+        - 11.50, 10.97 to 12.04
+        - 1.54%
         - 1.7%
       * - ff_cold
-        - 7.38
-        - 6.75 to 8.00
+        - 7.38, 6.75 to 8.00
         - 2.82%
+        - 7.31, 6.43 to 8.18
+        - 3.98%
         - 1.7%
 
 Trim step on the extracted netlist
    With 40 um steps the extracted decision time moved by 0.11 to 0.14 us a code at tt, up to
-   1.53% of it. The steps are 36 um, which gives 0.11 to 0.12 us (at most 1.35%), and the
-   committed code on the extracted netlist is 3 (9.10 us).
+   1.53% of it. The steps are 36 um, which gives 0.09 to 0.12 us (at most 1.4%). The
+   committed code is 5, chosen on the extracted cells in a run of the trim bench's deck at
+   2 ns steps (see the next note), where codes 3 to 6 decide at 8.88, 8.97, 9.09 and
+   9.18 us.
+
+Decision time that moved with the time step
+   The trim and decision benches run at most 20 ns steps, but the reset pulse lasts about
+   45 ns, and RESET falls in a few nanoseconds. The charge that XMRS injects into RAMP as it
+   turns off is then integrated over one coarse step, and RAMP starts the ramp anywhere from
+   6 to 16 mV below ground. One run with a CLK rise every 12.5 us gave both values in turn,
+   and its decision times jumped by 0.3 us from one symbol to the next. At 2 ns steps RAMP
+   starts 11 to 12 mV below ground in every case.
+
+   The error moved the trim bench's figure at a given code by up to 0.5 us between drawings
+   that differ in wiring the decision does not depend on. With the same extracted cells,
+   code 4 read 8.56 us in the trim bench (``signoff sim signoff/demod.toml trim --corner
+   tt``) and 8.97 us at 2 ns steps, and in the previous drawing 9.10 and 8.95 us. The trim
+   bench as it stands reads 8.11 to 8.87 us for the eight codes, so ``trim_decision``
+   (9.0 to 9.8 us) is missed at every code, while the 2 ns run meets it at code 5. The
+   benches need a maximum step of about 2 ns, at least around the reset, before the trim
+   row and the spread over mismatch can be judged. The sigma over mismatch below includes
+   this error.
+
+Base segments of 170 um, withdrawn
+   When the trim bench first read 8.56 us at code 4, the base segments were lengthened to
+   170 um, which gave 9.08 us at code 4 in the trim bench. The decision bench then read
+   12.21 us mean and 12.68 us at mean plus 3 sigma at rc_high_hot (30 samples), against
+   12.25 us. Once the trim bench's figure turned out to be numerical, the segments went back
+   to 160 um.
 
 Power-down current of 41 nA
    The first whole run of the merged cells read 40.7 nA of power-down current at ff_hot
