@@ -825,6 +825,9 @@ First edge after PD release at ss_cold
    after the gaps at 34.9 and 47.4 us, so both fall outside the 1 us window, and the delay
    settles to 0.63 us later in the run. The run after the XMTB change gives the same figure.
    The slow settling has not been traced to the slicer or to the integrator's start-up yet.
+   With the shielded and kicked discriminator and code 5 the start-up bench at ss_cold gives
+   the same figures (48.31 and 48.35 us at 0.3 V peak, 48.36 and 60.71 us at 0.8 V peak for
+   the supply ramp and PD release), so the discriminator's late start was not the cause.
 
 Benches
 -------
