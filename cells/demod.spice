@@ -20,4 +20,14 @@ xdsc RAMP CLK DATA TRIM0 TRIM1 TRIM2 ITH IBDSC HOLD VDD VSS discrim
 Cw_ramp RAMP VSS 10f
 Cw_ith ITH VSS 10f
 
+* wire load estimates on the slicer's ports
+* Each is the run from the port's label in the drawn slicer to the cell's left edge, plus
+* 40 um to the next cell (80 um for CLK, which reaches two cells, and 150 um for HOLD,
+* which reaches every block), at 0.1 fF/um.
+Cw_envm ENVM VSS 6f
+Cw_ref REF VSS 5.6f
+Cw_clk CLK VSS 8.3f
+Cw_ibslc IBSLC VSS 4.7f
+Cw_hold HOLD VSS 15.5f
+
 .ends demod
