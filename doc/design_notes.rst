@@ -444,17 +444,98 @@ Drawn slicer
    in halves placed ABBA. Away from the output stage each net has its own met1 track in
    the channel beside a row and met2 drops to it from every terminal. Nets that span rows
    meet on a met3 spine, at the left for the bias lines and ports and beside the devices
-   for the folded nodes and tails. The cell is clean in the KLayout and Magic decks and
-   matches its schematic (80 devices, 37 nets after merging), with an area of 13,065 um2.
+   for the folded nodes and tails. The class-AB output group is placed by hand between the
+   mirror branch and the Schmitt stage (see the next note). The cell is clean in the
+   KLayout and Magic decks and matches its schematic, with an area of 12,763 um2.
 
-Channel rows on the slicer's schematic
-   With the extracted slicer in the channel, ``decode`` at tt and 0.3 V peak read a
-   gap-to-edge delay of 1.075 us and both start-up rows read 999 at tt (``signoff sim``
-   runs of the drawn cell). The channel configuration therefore simulates the slicer's
-   schematic, and the drawn cell is judged in its own configuration (offset sigma, met at
-   every corner). The schematic carries no wire load, because the cell is drawn, so the
-   channel figures are optimistic by the 7 to 10 fF on A, B and OAB. The open items list
-   this until the output stage is drawn again.
+Output group drawn as one block
+   The output group (XMS4, XMS8, XMA1, XMA2, XMC1 to XMC3, XMO1, XMO2, XMK2, XMK3, XMK6,
+   XMW1, XMW2 and the Schmitt inputs XMT1 and XMT4) no longer shares the channel straps.
+   Its NMOS devices sit on the NMOS output row with their gate bars up, its PMOS devices on
+   a short row of their own just above with their bars down, and A, B, OAB, CM and X run on
+   met1 lines in the 2.5 um gap between the two rows of bars, with an empty lane between
+   OAB and B. Every other terminal of the group drops to the channel below its row. XMT2 is
+   now three fingers, so its gate (IB) leaves below as well and no track of the channel
+   above the NMOS row crosses the group. The wire on each net, summed from the Cw lines of
+   ``signoff extract signoff/slicer.toml slicer``, is below. The devices are not merged on
+   shared diffusion, so A still spans about 9 um across the six PMOS devices that touch it.
+
+   ====================================== ====== ====== ====== ====== ======= ======
+   drawing                                A      B      OAB    X      TRF     TLF
+   ====================================== ====== ====== ====== ====== ======= ======
+   straps in the channels (previous)      7.1 fF 7.1 fF 10.2   6.1    14.9    21.3
+   group at the right end of the rows     4.9    4.3    3.4    7.6    18.1    21.1
+   group beside the cascodes (kept)       5.0    4.5    3.5    5.7    13.4    21.2
+   ====================================== ====== ====== ====== ====== ======= ======
+
+Slicer delay after the output group
+   The row ``slicer_delay`` (worst of 30 samples of the offset bench, at most 0.35 us) is
+   still missed on the extracted cell. One sample at tt (sample 11 of the group at the
+   right end, 0.591 us) was rerun by hand with groups of Cw lines removed. It gave 0.333 us
+   with no wire at all, so that sample misses the row even as drawn with no wire, and
+   0.511 us without A and B, 0.525 without OAB, 0.531 without X, 0.511 without TLF and TRF
+   and 0.551 without BLF and BRF. Note that a hand run only reproduces ``signoff sim`` with
+   signoff's ngspice start-up file (``set ngbehavior=hsa``). The three recorded attempts,
+   each a ``signoff sim signoff/demod.toml offset --samples 30`` run on the extracted cell:
+
+   ================================================== ===================== ===============
+   change                                             worst delay, tt /     mean less 3
+                                                      ss_cold / ff_hot      sigma at 0.1 V,
+                                                                            tt / ss_cold
+   ================================================== ===================== ===============
+   straps in the channels (previous drawing)          0.571 / 0.623 /       16.4 / 9.0 mV
+                                                      0.670 us
+   1: output group drawn as one block (kept)          0.543 / 0.631 /       16.9 / 9.8 mV
+                                                      0.550 us
+   2: VGP and VGN feeds doubled (XMB4 and XMB9 at     0.570 us at tt        21.2 mV at tt,
+   W = 1 um), XMO1 at W = 0.84 um and the INP                               sigma 6.7 mV
+   PMOS units at L = 3 um to keep the built-in
+   offset
+   3: VGP and VGN feeds doubled alone                 0.471 / 0.531 us      8.8 / 3.5 mV
+   ================================================== ===================== ===============
+
+   Single-sample runs on the worst tt sample showed that almost every change that speeds
+   the step also lowers the built-in offset, which raises the overdrive of a 100 mV pull.
+   A wider B clamp, a low-Vt B clamp, four times the VGP feed and a wider XMO1 gave 0.49,
+   0.39, 0.31 and 0.37 us with the built-in offset of that sample at 26, 6, 14 and 23 mV
+   (0.543 us and 41 mV as drawn). The worst sample is always the one with the largest
+   offset, about 60 mV of overdrive, and the low common mode at ss_cold leaves less than
+   2 mV of margin on the built-in offset. Attempt 3 broke that margin, and attempt 2 raised
+   the sigma, and both add 20 nA or more to a supply that is already over its 200 nA
+   budget at VDD/2, so neither was kept. The row needs a faster output stage at the same
+   current, for example a class-AB pair whose quiescent point sits nearer the trip.
+
+Channel rows on the extracted slicer
+   The channel configuration now simulates the extracted slicer beside the extracted
+   integrator and discriminator, and cells/demod.spice carries wire estimates on the
+   slicer's ports (ENVM, REF, CLK, IBSLC and HOLD), each the run from the port's label to
+   the cell's left edge plus the run to the next cell at 0.1 fF/um. Every pattern decodes
+   without error at the three corners and four carrier levels. The gap-to-edge delay at
+   0.3 V peak is 0.969, 1.018 and 0.929 us at tt, ss_cold and ff_hot, so the row ``delay``
+   is missed by 18 ns at ss_cold. Both start-up rows are missed at ss_cold (see the next
+   note). Each figure below is one ``signoff sim signoff/demod.toml BENCH --corner C`` run.
+
+RESULTS_TABLE
+
+First edge after PD release on the extracted slicer
+   On the extracted slicer ``startup`` at ss_cold reads 79.6 and 79.5 us for both rows at
+   0.3 and 0.8 V peak. The CLK rises after PD release come 1.29, 1.03 and 1.02 us after the
+   gaps at 47.4, 59.9 and 66.15 us, and settle to about 0.93 us. A shortened release deck
+   at ss_cold and 0.8 V peak (PD held 20 us, then the same gaps, every slicer line saved)
+   shows that the slicer's own lines are not the cause. HOLD falls 15.5 us after PD, and
+   the slicer's bias, cascode and class-AB lines settle within 10 us of that. REF, which
+   starts from 0 V when HOLD falls, lags ENVM by 174 mV at the 47.4 us gap and by 115 mV at
+   the 59.9 us gap, so the gap spends 0.64 and 0.43 us pulling ENVM down to REF before the
+   slicer's own 0.63 to 0.67 us begins. REF settles with a time constant of about 20 us
+   there, against 16 us for R_avg and C_avg alone, because the slicer's INN input adds
+   0.32 to 0.46 pF to C_avg (an AC run of the extracted slicer at ss_cold, from 0.1 to
+   1.3 V common mode). That load came with the eleven long PMOS INN units of the offset
+   rework, which is why the row moved from 48.4 to 60.7 us on the schematic. The same
+   release deck with C_avg made smaller by that load gave 1.18 us at the 47.4 us gap
+   instead of 1.31 us, so removing the load alone does not meet the row. It needs REF to
+   start near the envelope when HOLD falls, or a slicer whose delay at ss_cold is about
+   0.3 us shorter, and a lighter INN side would cost the offset margin at 0.1 V, which
+   has 1.8 mV left at ss_cold. No fix is committed.
 
 Integrator and discriminator
 ----------------------------
