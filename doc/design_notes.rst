@@ -515,7 +515,27 @@ Channel rows on the extracted slicer
    is missed by 18 ns at ss_cold. Both start-up rows are missed at ss_cold (see the next
    note). Each figure below is one ``signoff sim signoff/demod.toml BENCH --corner C`` run.
 
-RESULTS_TABLE
+   ==================================== ================ ================ ================
+   figure                               tt               ss_cold          ff_hot
+   ==================================== ================ ================ ================
+   decode errors, 0.3 / 0.45 / 0.6 /    0 / 0 / 0 / 0    0 / 0 / 0 / 0    0 / 0 / 0 / 0
+   0.8 V peak
+   gap-to-edge delay, 0.3 V peak        0.969 us         1.018 us         0.929 us
+   worst delay, 0.45 to 0.8 V peak      0.827 us         0.942 us         0.662 us
+   startup_supply, 0.3 / 0.8 V peak     35.9 / 35.9 us   79.6 / 79.5 us   23.2 / 23.2 us
+   startup_pd, 0.3 / 0.8 V peak         48.3 / 35.9 us   79.6 / 79.5 us   48.1 / 48.0 us
+   supply current, 0.3 / 0.8 V peak     0.411 / 0.436 uA 0.347 / 0.374 uA 0.572 / 0.593 uA
+   modulated current, 0.3 / 0.8 V peak  999 / 0.584 uA   999 / 999        0.794 / 0.819 uA
+   power-down current                                                     3.5 nA
+   slicer offset sigma at 0.1 V         4.29 mV          5.28 mV          4.19 mV
+   offset mean less 3 sigma at 0.1 V    16.9 mV          9.8 mV           21.8 mV
+   worst slicer delay (30 samples)      0.543 us         0.631 us         0.550 us
+   ==================================== ================ ================ ================
+
+   A modulated current of 999 means that a CLK rise in the averaged window came more than
+   1 us after its gap. In those runs the delay falls from 1.28 to 0.99 us (tt, 0.3 V) and
+   from 1.45 to 0.82 us (ss_cold, 0.8 V) over the first twelve gaps, while REF settles to
+   the average of a short-symbol envelope.
 
 First edge after PD release on the extracted slicer
    On the extracted slicer ``startup`` at ss_cold reads 79.6 and 79.5 us for both rows at
