@@ -459,6 +459,10 @@ Output group drawn as one block
    above the NMOS row crosses the group. The wire on each net, summed from the Cw lines of
    ``signoff extract signoff/slicer.toml slicer``, is below. The devices are not merged on
    shared diffusion, so A still spans about 9 um across the six PMOS devices that touch it.
+   The cell stays clean in DRC and matched in LVS (``signoff run signoff/slicer.toml
+   --only drc,lvs``), and its own row, the offset sigma at 0.1 V on a 10 nA bias, reads
+   5.44, 6.54 and 5.25 mV at tt, ss_cold and ff_hot over 30 samples (``signoff sim
+   signoff/slicer.toml slicer --samples 30``), against 8 mV.
 
    ====================================== ====== ====== ====== ====== ======= ======
    drawing                                A      B      OAB    X      TRF     TLF
@@ -550,7 +554,8 @@ First edge after PD release on the extracted slicer
    there, against 16 us for R_avg and C_avg alone, because the slicer's INN input adds
    0.32 to 0.46 pF to C_avg (an AC run of the extracted slicer at ss_cold, from 0.1 to
    1.3 V common mode). That load came with the eleven long PMOS INN units of the offset
-   rework, which is why the row moved from 48.4 to 60.7 us on the schematic. The same
+   rework, and it is the likely reason why the row moved from 48.4 to 60.7 us on the
+   schematic (the slicer before the rework was not rerun). The same
    release deck with C_avg made smaller by that load gave 1.18 us at the 47.4 us gap
    instead of 1.31 us, so removing the load alone does not meet the row. It needs REF to
    start near the envelope when HOLD falls, or a slicer whose delay at ss_cold is about
