@@ -1,6 +1,10 @@
 * discriminator trim bench
 .include benches/trim_code.inc
 
+* The integrator's 45 ns reset leaves RAMP's start, and so the decision time, about 0.1 us
+* out at the default tolerance. At 1e-5 the figures agree with a 2 ns step run within 10 ns.
+.options reltol=1e-5
+
 vsrc VDD 0 {vdd}
 vb vb 0 {vdd}
 vpd PD 0 0

@@ -19,7 +19,7 @@ XMG G2 G2 ENV VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 
 XCG A G2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 150 fF, ten times the gate load on G2
 
 * Short CG in hold
-* Otherwise MG pins G2 to the parked ENV while A swings, CG charges the wrong way, and ENV
+* Otherwise MG pins G2 near ENV while A swings, CG charges the wrong way, and ENV
 * takes about 20 us to recover after hold at strong fields.
 XMGS A HOLD G2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
 
@@ -55,9 +55,6 @@ XPB7 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.
 * Sized against the sink, so that a 20 MHz carrier leaves about 20 mV of ripple at typical while a gap
 * still pulls ENV 60 mV under REF within 0.5 us at the slow corner.
 XCH ENV VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 ; 120 fF
-
-* Park ENV in hold
-XMH ENV HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
 
 * Wire loads
 CWA A VSS 2f
