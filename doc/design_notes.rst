@@ -183,6 +183,21 @@ On-resistance of the mux
    while A ramps from 0 to VDD, and gives at most 22.4 kohm at 0.75 V at ss_cold against the
    limit of 100 kohm, with 1.1 kohm at 0 V and 3.0 kohm at VDD.
 
+REF and ENV started from 0 V after hold
+   In hold the detector parked ENV at 0 V and the averager emptied C_avg. After HOLD fell,
+   ENV rose slowly, because D2's gate sits about one threshold above ENV and so D2 gives
+   only about twice the replica current, of which the sink and the current into R_avg take
+   most. REF followed with a time constant of about 20 us at ss_cold. On the extracted
+   slicer both start-up rows read 79.5 us at ss_cold and 0.8 V peak (see the slicer's note on
+   the first edge after PD release). ENV is no longer parked, and in hold a low-Vt
+   transmission gate ties REF to ENVM instead of emptying C_avg. In hold D2 works as a plain
+   diode and D1 has no bias, so the envelope sits below its loaded level and REF never
+   starts above it, which was the hazard that the emptied C_avg guarded against. With the
+   extracted slicer the same ``startup`` run at ss_cold and 0.8 V peak then gives 48.1 us
+   for both rows (``signoff sim signoff/demod.toml startup --corner ss_cold``). At 0.3 V
+   peak it still reads 79.6 us, because the gap-to-edge delay there is over 1 us even when
+   REF has settled (the row ``delay``).
+
 Supply current
 --------------
 
@@ -588,7 +603,8 @@ First edge after PD release on the extracted slicer
    instead of 1.31 us, so removing the load alone does not meet the row. It needs REF to
    start near the envelope when HOLD falls, or a slicer whose delay at ss_cold is about
    0.3 us shorter, and a lighter INN side would cost the offset margin at 0.1 V, which
-   has 1.8 mV left at ss_cold. No fix is committed.
+   has 1.8 mV left at ss_cold. The averager now starts REF at the envelope (see REF and
+   ENV started from 0 V after hold).
 
 Integrator and discriminator
 ----------------------------
@@ -903,10 +919,15 @@ Decision time that moved with the time step
    code 4 read 8.56 us in the trim bench (``signoff sim signoff/demod.toml trim --corner
    tt``) and 8.97 us at 2 ns steps, and in the previous drawing 9.10 and 8.95 us. The trim
    bench as it stands reads 8.11 to 8.87 us for the eight codes, so ``trim_decision``
-   (9.0 to 9.8 us) is missed at every code, while the 2 ns run meets it at code 5. The
-   benches need a maximum step of about 2 ns, at least around the reset, before the trim
-   row and the spread over mismatch can be judged. The sigma over mismatch below includes
-   this error.
+   (9.0 to 9.8 us) is missed at every code, while the 2 ns run meets it at code 5. Both
+   benches now run at a relative tolerance of 1e-5. Two samples at tt then gave 9.505 and
+   9.419 us against 9.504 and 9.412 us at 2 ns steps, in 1.6 times the run time, where 2 ns
+   steps took five times as long and forced time points through the reset alone did not
+   help. The trim bench then reads 9.05 us at code 5 and names code 5 the best code, and the
+   decision sigma at ff_cold drops from 3.98% to 2.04% (``signoff sim signoff/crossings.toml
+   decision --corner ff_cold --samples 30``). The sigmas in the table of the note on the
+   decision spread on the extracted cells were taken before this change and include the
+   error.
 
 Base segments of 170 um, withdrawn
    When the trim bench first read 8.56 us at code 4, the base segments were lengthened to
@@ -933,7 +954,9 @@ First edge after PD release at ss_cold
    The slow settling has not been traced to the slicer or to the integrator's start-up yet.
    With the shielded and kicked discriminator and code 5 the start-up bench at ss_cold gives
    the same figures (48.31 and 48.35 us at 0.3 V peak, 48.36 and 60.71 us at 0.8 V peak for
-   the supply ramp and PD release), so the discriminator's late start was not the cause.
+   the supply ramp and PD release), so the discriminator's late start was not the cause. The
+   cause was REF and ENV starting from 0 V after hold (see that note in the envelope
+   section).
 
 Benches
 -------

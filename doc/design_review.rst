@@ -8,7 +8,9 @@ run and say whether they come from the schematic or an extracted layout. A block
 is a deck that was run while the block was designed and is not kept in the repository; its
 figure is a guide, not a sign-off. Run A is the whole sign-off run of commit e14b5b2 from a
 clean clone, and run B the one of commit 2e48e01, which changed one switch of the
-integrator (both 2026-12-22); a ``signoff sim`` run is named by its command.
+integrator. Run C is the whole ``make signoff`` run of commit 0e883d2, the first with the
+slicer extracted in the channel (all 2026-12-22). A ``signoff sim`` run is named by its
+command.
 
 First review of the plan
 ------------------------
@@ -28,21 +30,21 @@ First review of the plan
      - serious
      - The doubler cancels both drops: D1 has its gate on an IB replica and clamps node A near -0.1 V, and the gate of D2 rides on A through a capacitor held one threshold above it, so D2 conducts at the peaks of A.
      - ``detector`` prints ``env_high_v`` at every corner; ``decode`` at 0.3 V peak at
-       ss_cold. Run: ENV_high at 0.3 V peak is 0.317 V at tt, 0.344 V at ss_cold and 0.299 V at ff_hot, and ``decode`` has no error at 0.3 V peak at any corner (the CI run of 2026-12-22 named in the README).
+       ss_cold. Run: ENV_high at 0.3 V peak is 0.317 V at tt, 0.344 V at ss_cold and 0.299 V at ff_hot, and ``decode`` has no error at 0.3 V peak at any corner (run C).
    * - R2
      - ss_cold, 1.4 V, 0.6 V peak: standard-Vt complementary pairs leave a dead band from
        about 0.4 to 0.55 V, where ENV and REF sit during long symbols.
      - serious
      - Both input pairs are low-Vt; the PMOS pair is sized for its larger mismatch.
      - Slicer common-mode sweep at 60 mV overdrive at ss_cold, and
-       ``decode`` at 0.45 and 0.6 V at every corner. The sweep is now the bench ``sweep_slicer_cm`` (``make sweeps``). On the slicer before its rework it gave 0.51 to 0.79 us at ss_cold, over the 0.35 us budget at every point, and it is on the list of open items; ``decode`` passes at 0.45 and 0.6 V at all three corners (the CI run of 2026-12-22 named in the README).
+       ``decode`` at 0.45 and 0.6 V at every corner. The sweep is now the bench ``sweep_slicer_cm`` (``make sweeps``). On the present slicer, extracted, it gives 0.58 to 0.79 us at tt, 0.62 to 0.89 us at ss_cold and 0.64 to 0.87 us at ff_hot (``signoff sim signoff/demod.toml sweep_slicer_cm`` at each corner), over the 0.35 us budget at every point, and it is on the list of open items; ``decode`` passes at 0.45 and 0.6 V at all three corners (run C).
    * - R3
      - ss_cold, 0.8 V peak: a standard transmission gate carrying ENV near 0.8 V has both
        devices off and clips ENVM.
      - serious
      - The ENV leg is a low-Vt NMOS and low-Vt PMOS, both W = 2 um. The PMOS well stays on VDD, because in test mode A and Y can sit on opposite rails.
      - ``tgmux`` on-resistance sweep at ss_cold; ``decode`` prints
-       ``delay_us`` at every amplitude. The sweep is now the bench ``sweep_mux_ron`` (``make sweeps``): at most 22.4 kohm at 0.75 V at ss_cold, 1.1 kohm at 0 V and 3.0 kohm at VDD; ``decode`` prints ``delay_us`` at every amplitude (the CI run of 2026-12-22 named in the README).
+       ``delay_us`` at every amplitude. The sweep is now the bench ``sweep_mux_ron`` (``make sweeps``): at most 22.4 kohm at 0.75 V at ss_cold, 1.1 kohm at 0 V and 3.0 kohm at VDD; ``decode`` prints ``delay_us`` at every amplitude (run C).
    * - R4
      - Long symbol with res and cap high: RC grows 1.25x (ss_cold) to 1.31x (70 C), which
        leaves almost no room below the 12.5 us symbol.
@@ -51,7 +53,7 @@ First review of the plan
        The trim step is 0.24 to 0.28 us (2.6 to 3.0%), R_th about 1.8 Mohm at I_t of about 40 nA, and C_i one 15 um by 15 um plate. The comparator delay plus 3 sigma of its offset is about 4 to 5 us at ss_cold in block runs, far over 0.1 us, and is on the list of open items.
      - ``trim`` prints ``decision_us``, both margins, ``best_code`` and
        ``committed_is_best``. The crossings (res and cap high at 70 C, low at -20 C) are
-       open. Run: 9.10 us at the committed code 3, margins 2.85 us to the short and 3.40 us to the long symbol, ``committed_is_best`` 1 (the CI run of 2026-12-22 named in the README).
+       run in signoff/crossings.toml. Run C: 9.05 us at the committed code 5, margins 2.80 us to the short and 3.45 us to the long symbol, ``committed_is_best`` 1.
    * - R5
      - Start-up with the carrier present: the doubler pumps C_avg above the loaded
        envelope, CLK holds "gap", and the 60 us budget becomes 63 to 90 us.
@@ -59,7 +61,7 @@ First review of the plan
      - HOLD (PD or bias not ready) discharges REF and parks CLK, DATA and RAMP.
        A bias kick charges the lines, start-up sinks pull the mirror gates of the integrator and discriminator below their operating points while HOLD is high, and the slicer keeps CLK parked until its own lines are ready.
      - ``startup`` with the carrier on through the ramp and a 50 us PD; ``bias`` loaded by
-       the real IB nodes. Run: first correct edge 23.3, 48.3 and 23.0 us after the ramp, and 35.7, 48.4 and 23.0 us after PD release, at tt, ss_cold and ff_hot (the CI run of 2026-12-22 named in the README).
+       the real IB nodes. Run C, extracted slicer: first correct edge at 0.3 V peak 35.9, 79.6 and 23.2 us after the ramp and 35.9, 79.6 and 48.1 us after PD release, at tt, ss_cold and ff_hot, and at most 48.1 us at 0.8 V peak. ss_cold at 0.3 V peak misses and is open, because the gap-to-edge delay there is over 1 us (R9). REF now tracks the envelope in hold instead of being emptied, which took ss_cold at 0.8 V peak from 79.5 to 48.1 us.
    * - R6
      - Start-up and bias figures could pass a broken circuit (a false first rise, a supply
        crossing a few uV short, a bias stuck at zero).
@@ -76,7 +78,7 @@ First review of the plan
      - The slicer pairs are ratioed in weak inversion (six NMOS units on INP against two on INN; on the PMOS side two W = 4 um, L = 2 um units on INP against eleven W = 4 um, L = 4 um units on INN), which gives a built-in offset of about 31 to 37 mV at tt that holds over common mode.
      - ``offset`` prints the signed offset at both common modes (its mean over the
        samples is the built-in offset); ``decode`` starts with 50 us of steady carrier,
-       where any CLK rise is an error. Run: signed offset 33.7 mV mean, 5.04 mV sigma at 0.1 V, and 30.7 mV mean, 5.44 mV sigma at VDD - 0.1 V, tt, 30 samples; no CLK rise under the 50 us of steady carrier at any corner (the CI run of 2026-12-22 named in the README).
+       where any CLK rise is an error. Run C, extracted slicer: signed offset 29.7 mV mean, 4.29 mV sigma at 0.1 V, and 38.9 mV mean, 4.09 mV sigma at VDD - 0.1 V, tt, 30 samples; no CLK rise under the 50 us of steady carrier at any corner.
    * - R8
      - Supply ramp before the bias is up: CLK floats near mid-rail and the four loads
        draw crossbar current.
@@ -84,30 +86,30 @@ First review of the plan
      - HOLD holds CLK, DATA and RAMP low with pull-downs that work from the lowest
        supply.
      - ``startup`` prints ``clk_mid_us`` (time CLK spends between 10 and 90% of VDD) and
-       ``peak_supply_ua``. Run: CLK spends 1.7, 2.1 and 0.8 us between 10 and 90% of VDD at tt, ss_cold and ff_hot, and the peak supply current reaches 137, 92 and 368 uA, at the PD edge and during the ramp; still open and listed (the CI run of 2026-12-22 named in the README).
+       ``peak_supply_ua``. Run C: CLK spends 1.6, 2.3 and 0.8 us between 10 and 90% of VDD at tt, ss_cold and ff_hot, and the peak supply current reaches 491, 344 and 1070 uA, up from 137, 92 and 368 uA before the slicer was extracted and REF tracked the envelope in hold. The new peaks are not traced yet and are on the list of open items.
    * - R9
      - 0.3 V peak after a run of short symbols: ENV falls too slowly and the delay
        reaches 1.02 us.
      - serious
      - The envelope node carries a 120 fF hold capacitor and 0.19 to 0.23 pF in all with ENVM; the sink is eight mirror units (80 to 100 nA); R_avg is ten 0.35 um segments of 6.4 Mohm in all.
      - ``decode`` has eight short symbols before the measured gaps; row ``delay``.
-       Run: 0.84, 0.88 and 0.71 us at tt, ss_cold and ff_hot (the CI run of 2026-12-22 named in the README).
+       Run C, extracted slicer: 0.971, 1.018 and 0.930 us at tt, ss_cold and ff_hot. ss_cold misses and is open; the extracted slicer is about 0.25 us slower than its schematic.
    * - m1
      - CI time estimated at 15 to 36 minutes.
      - minor
      - The 869 MHz run is kept near 11 us; faults are aimed at short benches.
-     - CI time is printed at the end of every CI run. Run: the whole CI took 20 minutes on 8 cores (the CI run of 2026-12-22 named in the README).
+     - CI time is printed at the end of every CI run. Run C: the whole ``make signoff`` took about 34 minutes on 8 cores.
    * - m2
      - The power-down figure would include the bench's own gates.
      - minor
      - Bench drivers and loads run from their own source; the figure is the current of
        the ``demod`` VDD pin alone, through a sense source.
-     - ``powerdown``. Run: 3.77 nA at ff_hot (the CI run of 2026-12-22 named in the README).
+     - ``powerdown``. Run C: 3.54 nA at ff_hot.
    * - m3
      - R_th at 10 nA needs 30 to 60 Mohm, which settles too slowly.
      - minor
      - I_t is about 40 nA and R_th about 1.8 Mohm, so its threshold settles within the reset interval.
-     - ``trim``. Run: 9.10 us at the committed code 3, margins 2.85 us to the short and 3.40 us to the long symbol, ``committed_is_best`` 1 (the CI run of 2026-12-22 named in the README).
+     - ``trim``. Run C: 9.05 us at the committed code 5, margins 2.80 us to the short and 3.45 us to the long symbol, ``committed_is_best`` 1.
    * - m4
      - 0.8 V peak at ff, 70 C and 1.4 V raises ENV_high by about 0.25 V.
      - minor
@@ -151,7 +153,7 @@ Second review of the plan
      - serious
      - The figure is the time of the CLK rise. Each phase places a gap 0.1 us before
        47.5 us, so a circuit that misses it prints more than 60 us.
-     - ``tests/test_measure.py`` has that late circuit (it reads 60.4 us). Run: first correct edge 23.3, 48.3 and 23.0 us after the ramp, and 35.7, 48.4 and 23.0 us after PD release, at tt, ss_cold and ff_hot (the CI run of 2026-12-22 named in the README).
+     - ``tests/test_measure.py`` has that late circuit (it reads 60.4 us). Run C, extracted slicer: first correct edge at 0.3 V peak 35.9, 79.6 and 23.2 us after the ramp and 35.9, 79.6 and 48.1 us after PD release, at tt, ss_cold and ff_hot, and at most 48.1 us at 0.8 V peak. ss_cold at 0.3 V peak misses and is open, because the gap-to-edge delay there is over 1 us (R9). REF now tracks the envelope in hold instead of being emptied, which took ss_cold at 0.8 V peak from 79.5 to 48.1 us.
    * - S4
      - The test logic cannot tell when the channel is ready, so a good part can fail its
        signature, and the first DATA depends on how long RAMP has run.
@@ -182,14 +184,15 @@ Review of the first cut
      - I_r (3 units) and I_t (21 units) come from one common-centroid array of 25 PMOS units
        of W = 2.5 um, L = 20 um in the integrator, which sends I_t to the discriminator on
        ITH. C_i is one 10 um by 10 um plate. R_th is 17 segments of 160 um with trim steps of
-       36 um (at most 1.35% a code). The comparator is a low-Vt pair with a mirror load and
+       36 um (at most 1.35% a code), the trim segments interleaved with the base segments. The comparator is a low-Vt pair with a mirror load and
        an NMOS gain stage. The reset pulse is 23 to 70 ns.
-     - ``decision`` (30 samples, extracted integrator and discriminator): ``decision_spread``
-       met at every corner and crossing; ``decision_sigma`` 2.10, 2.13 and 1.54% at tt,
-       ss_cold and ff_hot (``signoff sim`` on 2e48e01), and 1.20, 1.26 and 2.84% at
-       rc_high_hot, ss_hot and ff_cold, where ff_cold misses 1.7% and is open.
-       ``comparator_delay`` moves by 0.25 us between corners against 0.1 us and is open.
-       ``reset_pulse`` met (signoff/integ.toml). ``trim_decision`` 9.05 us at code 3.
+     - ``decision`` (30 samples, extracted integrator and discriminator, run C):
+       ``decision_spread`` met at every corner and crossing (6.81 to 12.09 us at the
+       crossings); ``decision_sigma`` 1.46, 1.85 and 1.29% at tt, ss_cold and ff_hot, and
+       1.18, 1.16 and 2.04% at rc_high_hot, ss_hot and ff_cold, where ff_cold misses 1.7% and
+       is open. ``comparator_delay`` moves by 0.25 us between corners against 0.1 us and is
+       open. ``reset_pulse`` met (signoff/integ.toml). ``trim_decision`` 9.05 us at code 5.
+       Both benches run at reltol 1e-5, which removed a time step error of about 0.1 us.
    * - C2
      - Slicer offset away from tt: 11.8 mV sigma at 0.1 V at ff_hot and a built-in offset of
        only 3.4 to 3.6 sigma at ss_cold.
@@ -199,22 +202,24 @@ Review of the first cut
      - ``offset`` at every corner with a mid-supply phase, 30 samples (run A, slicer
        schematic): sigma at most 6.06 mV and mean less 3 sigma at least 9.28 mV, both at
        ss_cold and 0.1 V. The drawn slicer, extracted, keeps the offset rows (sigma at most
-       5.0 mV, margin at least 8.97 mV, ``signoff sim`` runs recorded in the design notes), and its
-       own row ``slicer_offset_sigma`` reads 5.88, 7.49 and 5.93 mV at tt, ss_cold and ff_hot (run B).
+       5.29 mV, margin at least 9.78 mV at ss_cold and 0.1 V, run C), and its own row
+       ``slicer_offset_sigma`` reads 5.44, 6.54 and 5.25 mV at tt, ss_cold and ff_hot (run C).
    * - C3
      - ``bias_startup`` 37 us at ss_cold, from a glitch on the slicer's bias line.
      - serious
      - The glitch came from the kick node XH through the gate of its 2 nA load XMR4. The
        kick loop is removed, and the slicer line now settles in 15.7 us at ss_cold. The
-       discriminator's line now settles last (36.1 us).
-     - ``bias`` at every corner (run A): 16.8, 36.1 and 7.8 us. Open.
+       discriminator's line then settled last (36.1 us), from 5.2 fF of coupling between its
+       IB line and the latch node MASTER in the drawn discriminator. IB now runs between VSS
+       shield tracks (0.8 fF), and the tail mirror gate is kicked to VSS when HOLD falls.
+     - ``bias`` at every corner (run C): 17.2, 15.9 and 7.8 us, met.
    * - C4
      - ``detector_match`` 17.7% at ss_cold and 0.8 V peak, moving with the tolerance.
      - serious
      - At reltol 1e-5 the error falls to 1.8% (20 ps steps) and 2.2% (10 ps steps), so it
        was numerical. The bench runs at reltol 1e-5 with 20 ps steps and the detector is
        unchanged.
-     - ``detector`` at every corner and both amplitudes (run A): 1.21 to 2.42%.
+     - ``detector`` at every corner and both amplitudes (run C): 1.21 to 2.43%.
    * - C5
      - Slow class-AB edges, supply peaks at start-up, and no row on the current under a
        command.
@@ -223,9 +228,11 @@ Review of the first cut
        OAB to 50 to 107 ns on the schematic. The start-up peaks were traced to the two HOLD
        edges (the HOLDLATE capacitors and the HOLD pull-ups, 0.45 to 0.95 pC an edge).
      - ``active`` prints ``modulated_ua`` over eight settled short symbols, row
-       ``modulated_current`` (run A: at most 0.797 uA, at ff_hot and 0.8 V peak);
-       ``startup`` prints ``charge_nc`` (0.054 nC at ss_cold and 0.8 V peak, 0.091 nC at
-       ff_hot). The extracted slicer's OAB and X edges (270 to 400 ns and 240 ns) are open.
+       ``modulated_current`` (run C, extracted slicer: 0.588 to 0.823 uA where measured and
+       999 at tt and 0.3 V peak and at ss_cold, where an edge comes later than 1 us; open);
+       ``startup`` prints ``charge_nc`` (0.065 nC at ss_cold, 0.098 nC at ff_hot, run C). The
+       extracted slicer's OAB and X edges (110 to 196 ns and 35 to 65 ns in hand runs) are
+       open.
    * - C6
      - The R2 and R3 sweeps could not be repeated.
      - serious
@@ -234,17 +241,16 @@ Review of the first cut
    * - C7
      - ``decode`` counted as extracted while nothing was drawn.
      - minor
-     - The slicer, integrator and discriminator are drawn, DRC-clean and LVS-matched. The
-       channel rows simulate the integrator and discriminator extracted, and the slicer's
-       schematic, because the extracted slicer is too slow.
-     - ``decode`` (run A): no error at any corner and amplitude. The slicer's extraction is
-       on the list of open items.
+     - The slicer, integrator and discriminator are drawn, DRC-clean and LVS-matched, and
+       the channel rows simulate all three extracted.
+     - ``decode`` (run C): no error at any corner and amplitude. The extracted slicer misses
+       ``slicer_delay`` and, through it, ``delay`` and the start-up rows at ss_cold and 0.3 V
+       peak; these are on the list of open items.
    * - C8
      - The trim centres the decision at tt but cannot absorb the process spread.
      - minor
-     - The committed code 3 is one code for every part, chosen on the extracted netlist.
-     - ``trim`` (``signoff sim`` on 2e48e01): 8.71 to 9.49 us over the eight codes at tt,
-       9.05 us at code 3.
+     - The committed code 5 is one code for every part, chosen on the extracted netlist.
+     - ``trim`` (run C): 8.50 to 9.26 us over the eight codes at tt, 9.05 us at code 5.
 
 Review of the revised plan
 --------------------------
@@ -262,22 +268,23 @@ Review of the revised plan
      - A 3.5% trim step and 1.8% sigma let rc_high_hot reach 12.53 us.
      - serious
      - Trim steps of at most 1.35% on the extracted netlist, code chosen there.
-     - ``decision_spread`` at rc_high_hot: samples from 11.25 to 11.83 us, mean less and plus 3 sigma 11.11 and 11.94 us, sigma 1.20%
-       (``signoff sim signoff/crossings.toml decision`` on 2e48e01).
+     - ``decision_spread`` at rc_high_hot: mean less and plus 3 sigma 11.26 and 12.09 us,
+       sigma 1.18% (run C).
    * - D2
      - A +4 sigma part had no overdrive left, and no row ran the slicer's delay with
        mismatch.
      - serious
      - ENV_high stays at 0.344 V at 0.3 V peak at ss_cold. The offset bench has a step phase
        of 100 mV at 0.1 V common mode.
-     - ``slicer_delay`` on the slicer's schematic: met at every corner and sample, worst
-       0.333 us (run A). On the extracted slicer it reads 0.57 to 0.67 us and is open.
+     - ``slicer_delay`` on the extracted slicer: worst 0.543, 0.631 and 0.550 us at tt,
+       ss_cold and ff_hot (run C), open after three recorded attempts. On the schematic it was
+       met, worst 0.333 us (run A).
    * - D3
      - ``modulated_ua`` averaged over the whole decode pattern would read low.
      - serious
      - The figure averages eight settled short symbols only, and reads 999 unless every gap
        in the window gives one CLK rise.
-     - ``modulated_current`` at every corner (run A): 0.485 to 0.797 uA.
+     - ``modulated_current`` at every corner (run C): see C5, open.
    * - D4
      - One common-centroid array could not span two separately drawn cells, and dropping
        ``Cw_*`` would drop RAMP's wire.

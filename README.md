@@ -19,27 +19,26 @@ RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buff
 
 Every block is a transistor schematic. The slicer, the integrator and the discriminator are
 also drawn by `layout/draw.py` and pass the kit's DRC (KLayout and Magic) and LVS. The
-channel rows simulate the integrator and the discriminator extracted from their layouts,
-with every other block as a schematic. The drawn slicer is still too slow once extracted, so
-the channel simulates its schematic, which carries no wire load; its own configuration
-judges the extracted cell. The figures come from the whole `signoff run` of every
-configuration that `.ci/run` made from a clean clone on 2026-12-22 (commit 2e48e01, 31 minutes on 8 cores).
+channel rows simulate these three cells extracted from their layouts (capacitance), with
+`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run C, the whole
+`make signoff` run of every configuration on commit 0e883d2 (2026-12-22, about 33 minutes on
+8 cores). `signoff` labels its channel rows "on the schematic" although the drawn cells were
+extracted; that is listed as a tool item in `signoff/pending`.
 
 | figure | limit | value | netlist | met |
 |---|---|---|---|---|
 | decoding errors at tt, 0.3 to 0.8 V peak (`decode_tt`) | 0 | 0 | channel | yes |
-| decoding errors, every corner, 0.3 to 0.8 V peak (`decode`) | 0 | 0 | channel | yes, slicer not extracted |
-| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.72 / 0.75 / 0.68 us | channel | yes |
-| first correct edge after the supply ramp (`startup_supply`) | 60 us | 35.6 / 48.4 / 23.0 us | channel | yes |
-| first correct edge after PD release (`startup_pd`) | 60 us | 35.6 / 60.7 / 47.8 us | channel | no at ss_cold, open (48.4 us in the previous revision) |
-| slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 4.66 mV | slicer schematic, tt | yes |
-| slicer offset sigma at VDD - 0.1 V (`offset_high_cm`) | 8 mV | 4.29 mV | slicer schematic, tt | yes |
-| slicer offset sigma at 0.1 V, every corner (`slicer_offset_sigma`) | 8 mV | 5.88 / 7.49 / 5.93 mV | slicer extracted | yes |
-| active current (`active_current`) | 0.8 uA | 0.420 / 0.445 uA at 0.3 / 0.8 V peak | channel, tt | yes |
-| power-down current (`pd_current`) | 20 nA | 3.48 nA | channel, ff_hot | yes |
-| bias start-up (`bias_startup`) | 20 us | 16.8 / 36.1 / 7.8 us | schematic | no, open |
-| detector match, 869 against 20 MHz (`detector_match`) | 10% | 1.39 / 1.80 / 2.42% | schematic, worst amplitude | yes |
-| decision time at the committed code 3 (`trim_decision`) | 9.0 to 9.8 us | 9.05 us | extracted integ and discrim, tt | yes |
+| decoding errors, every corner, 0.3 to 0.8 V peak (`decode`) | 0 | 0 | channel | yes |
+| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.971 / 1.018 / 0.930 us | channel | no at ss_cold, open |
+| first correct edge after the supply ramp (`startup_supply`) | 60 us | 35.9 / 79.6 / 23.2 us at 0.3 V peak, 23.1 / 48.1 / 23.0 us at 0.8 V peak | channel | no at ss_cold and 0.3 V peak, open |
+| first correct edge after PD release (`startup_pd`) | 60 us | 35.9 / 79.6 / 48.1 us at 0.3 V peak, 23.1 / 48.1 / 48.0 us at 0.8 V peak | channel | no at ss_cold and 0.3 V peak, open |
+| slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 4.29 mV | slicer extracted, tt | yes |
+| slicer offset sigma at VDD - 0.1 V (`offset_high_cm`) | 8 mV | 4.09 mV | slicer extracted, tt | yes |
+| active current (`active_current`) | 0.8 uA | 0.411 / 0.436 uA at 0.3 / 0.8 V peak | channel, tt | yes |
+| power-down current (`pd_current`) | 20 nA | 3.54 nA | channel, ff_hot | yes |
+| bias start-up (`bias_startup`) | 20 us | 17.2 / 15.9 / 7.8 us | bias with the extracted integrator and discriminator | yes |
+| detector match, 869 against 20 MHz (`detector_match`) | 10% | 1.39 / 1.80 / 2.43% | schematic, worst amplitude | yes |
+| decision time at the committed code 5 (`trim_decision`) | 9.0 to 9.8 us | 9.05 us | extracted integ and discrim, tt | yes |
 | model delay against the transistors (`model_delay`) | 15% | not built | | open |
 | test-mode logic bench, reset test and flow | | not built | | open |
 | 0.2 V peak decoded (`decode_0v2`, stretch) | 0 | 0 | channel, every corner | yes |
@@ -48,23 +47,24 @@ The project's own rows:
 
 | figure | limit | value | netlist | met |
 |---|---|---|---|---|
-| offset sigma at 0.1 V, VDD/2 and VDD - 0.1 V, every corner | 8 mV | at most 6.06 mV (ss_cold, 0.1 V) | slicer schematic | yes |
-| built-in offset less 3 sigma, same points | at least 8 mV | at least 9.28 mV (ss_cold, 0.1 V) | slicer schematic | yes |
-| slicer delay for a 100 mV pull, every sample (`slicer_delay`) | 0.35 us | at most 0.333 us | slicer schematic | yes |
-| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | 0.485 to 0.794 uA, worst at ff_hot and 0.8 V peak | channel | yes |
-| decision time, mean plus and minus 3 sigma (`decision_spread`) | 6.5 to 12.25 us | 8.73 to 9.91 / 10.07 to 11.44 / 7.45 to 8.17 us; crossings 6.75 to 11.94 us | extracted integ and discrim | yes |
-| decision time sigma over its mean (`decision_sigma`) | 2.5% (1.7% at the crossings) | 2.10 / 2.13 / 1.54%; 1.20, 1.26 and 2.84% at rc_high_hot, ss_hot and ff_cold | extracted integ and discrim | no at ff_cold, open |
+| offset sigma at 0.1 V, VDD/2 and VDD - 0.1 V, every corner | 8 mV | at most 5.29 mV (ff_hot, VDD - 0.1 V) | slicer extracted | yes |
+| built-in offset less 3 sigma, same points | at least 8 mV | at least 9.78 mV (ss_cold, 0.1 V) | slicer extracted | yes |
+| slicer delay for a 100 mV pull, every sample (`slicer_delay`) | 0.35 us | up to 0.543 / 0.631 / 0.550 us | slicer extracted | no, open |
+| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | 0.588 to 0.823 uA where measured, 999 (an edge later than 1 us) at tt and 0.3 V peak and at ss_cold | channel | no, open |
+| decision time, mean plus and minus 3 sigma (`decision_spread`) | 6.5 to 12.25 us | 8.95 to 9.77 / 10.20 to 11.40 / 7.49 to 8.09 us; crossings 6.81 to 12.09 us | extracted integ and discrim | yes |
+| decision time sigma over its mean (`decision_sigma`) | 2.5% (1.7% at the crossings) | 1.46 / 1.85 / 1.29%; 1.18, 1.16 and 2.04% at rc_high_hot, ss_hot and ff_cold | extracted integ and discrim | no at ff_cold, open |
 | integrator reset pulse (`reset_pulse`) | 0.1 us | 0.045 / 0.069 / 0.020 us | integ extracted | yes |
-| comparator delay at a fixed ramp (`comparator_delay`) | 2.27 to 2.37 us | 2.34 / 2.56 / 2.31 us | discrim extracted | no, open |
+| comparator delay at a fixed ramp (`comparator_delay`) | 2.27 to 2.37 us | 2.37 / 2.59 / 2.34 us | discrim extracted | no, open |
+| slicer offset sigma at 0.1 V, its own configuration (`slicer_offset_sigma`) | 8 mV | 5.44 / 6.54 / 5.25 mV | slicer extracted | yes |
 
 Three corner figures are given as tt / ss_cold / ff_hot. "Channel" means the whole `demod`
-with the integrator and discriminator extracted and the other blocks as schematics.
+with the slicer, integrator and discriminator extracted and the other blocks as schematics.
 Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which
 CI prints. The design notes (doc/design_notes.rst) give the block runs behind each choice,
 and doc/design_review.rst gives the test or run for each finding of the design review.
 
 The layouts are in doc/layout_slicer.png, doc/layout_integ.png and doc/layout_discrim.png.
-Their areas are 13,065, 32,606 and 56,483 um2 (the same run).
+Their areas are 12,763, 32,606 and 64,470 um2 (run C).
 
 ## Set-up and use
 
