@@ -191,8 +191,8 @@ REF and ENV started from 0 V after hold
    slicer both start-up rows read 79.5 us at ss_cold and 0.8 V peak (see the slicer's note on
    the first edge after PD release). ENV is no longer parked, and in hold a low-Vt
    transmission gate ties REF to ENVM instead of emptying C_avg. In hold D2 works as a plain
-   diode and D1 has no bias, so the envelope sits below its loaded level and REF never
-   starts above it, which was the hazard that the emptied C_avg guarded against. With the
+   diode, a threshold weaker than with its gate lifted, so REF cannot start above the loaded
+   envelope, which was the hazard that the emptied C_avg guarded against. With the
    extracted slicer the same ``startup`` run at ss_cold and 0.8 V peak then gives 48.1 us
    for both rows (``signoff sim signoff/demod.toml startup --corner ss_cold``). At 0.3 V
    peak it still reads 79.6 us, because the gap-to-edge delay there is over 1 us even when

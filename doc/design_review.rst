@@ -58,7 +58,7 @@ First review of the plan
      - Start-up with the carrier present: the doubler pumps C_avg above the loaded
        envelope, CLK holds "gap", and the 60 us budget becomes 63 to 90 us.
      - serious
-     - HOLD (PD or bias not ready) discharges REF and parks CLK, DATA and RAMP.
+     - HOLD (PD or bias not ready) ties REF to the envelope, whose doubler then works as a plain diode and stays below its loaded level, and parks CLK, DATA and RAMP.
        A bias kick charges the lines, start-up sinks pull the mirror gates of the integrator and discriminator below their operating points while HOLD is high, and the slicer keeps CLK parked until its own lines are ready.
      - ``startup`` with the carrier on through the ramp and a 50 us PD; ``bias`` loaded by
        the real IB nodes. Run C, extracted slicer: first correct edge at 0.3 V peak 35.9, 79.6 and 23.2 us after the ramp and 35.9, 79.6 and 48.1 us after PD release, at tt, ss_cold and ff_hot, and at most 48.1 us at 0.8 V peak. ss_cold at 0.3 V peak misses and is open, because the gap-to-edge delay there is over 1 us (R9). REF now tracks the envelope in hold instead of being emptied, which took ss_cold at 0.8 V peak from 79.5 to 48.1 us.
