@@ -265,6 +265,20 @@ def place_group(netlist, left):
     return nmos, pmos, nmos_placed, pmos_placed, max(nmos_right, pmos_right)
 
 
+def widen(spans, key, x):
+    """Stretch the span of a track to reach x."""
+    low, high = spans.get(key, (x, x))
+    spans[key] = (min(low, x), max(high, x))
+
+
+def drop(cell, stubs, x, y, track, net):
+    """A met2 stub from a terminal's via at (x, y) down or up to its track."""
+    cell.via(x, y, "met1", "met2")
+    cell.wire("met2", x, y, x, track)
+    stubs.append((x, min(y, track), max(y, track), net))
+    cell.via(x, track, "met1", "met2")
+
+
 def draw(layout):
     netlist = read_netlist(NETLIST)
     used = [entry.split(".")[0] for row in ROWS for entry in row if entry.startswith("XM")]
@@ -377,8 +391,7 @@ def draw(layout):
             cell.via(x, strip.center[1], "met1", "met2")
             cell.wire("met2", x, strip.center[1], x, below.y(tap_net))
             cell.via(x, below.y(tap_net), "met1", "met2")
-            low, high = spans.get((id(below), tap_net), (x, x))
-            spans[(id(below), tap_net)] = (min(low, x), max(high, x))
+            widen(spans, (id(below), tap_net), x)
         if kind.startswith("pfet"):
             tallest = max(width for _, _, width, _, _, _, _ in items)
             cell.box(devices.NWELL, LEFT - 1.2 - devices.WELL_ENCLOSURE, tap_y - devices.WELL_ENCLOSURE,
@@ -392,14 +405,9 @@ def draw(layout):
                     channel = above if channel is below else below
                 box = device[terminal]
                 tx, ty = box.center
-                track = channel.y(net)
-                cell.via(tx, ty, "met1", "met2")
-                cell.wire("met2", tx, ty, tx, track)
-                stubs.append((tx, min(ty, track), max(ty, track), net))
-                cell.via(tx, track, "met1", "met2")
+                drop(cell, stubs, tx, ty, channel.y(net), net)
                 drops.setdefault((id(channel), net), []).append(tx)
-                low, high = spans.get((id(channel), net), (tx, tx))
-                spans[(id(channel), net)] = (min(low, tx), max(high, tx))
+                widen(spans, (id(channel), net), tx)
 
         # Draw the output group's devices on their rows
         if index in OUTPUT_ROWS:
@@ -420,13 +428,8 @@ def draw(layout):
                     if net in LOCAL_NETS:
                         local.setdefault(net, []).append((tx, ty))
                         continue
-                    track = below.y(net)
-                    cell.via(tx, ty, "met1", "met2")
-                    cell.wire("met2", tx, ty, tx, track)
-                    stubs.append((tx, min(ty, track), max(ty, track), net))
-                    cell.via(tx, track, "met1", "met2")
-                    low, high = spans.get((id(below), net), (tx, tx))
-                    spans[(id(below), net)] = (min(low, tx), max(high, tx))
+                    drop(cell, stubs, tx, ty, below.y(net), net)
+                    widen(spans, (id(below), net), tx)
 
             if pmos_side:
                 # Tie the PMOS row's own well to VDD through a tap above it
@@ -436,13 +439,8 @@ def draw(layout):
                          group_right + 0.6 + devices.WELL_ENCLOSURE, base + group_tap_y + 0.41 + devices.WELL_ENCLOSURE)
                 tx, ty = group_right + 0.1, tap["tap"].center[1]
                 cell.wire("met1", tap["tap"].right - 0.2, ty, tx, ty)
-                track = below.y("VDD")
-                cell.via(tx, ty, "met1", "met2")
-                cell.wire("met2", tx, ty, tx, track)
-                stubs.append((tx, ty, track, "VDD"))
-                cell.via(tx, track, "met1", "met2")
-                low, high = spans.get((id(below), "VDD"), (tx, tx))
-                spans[(id(below), "VDD")] = (min(low, tx), max(high, tx))
+                drop(cell, stubs, tx, ty, below.y("VDD"), "VDD")
+                widen(spans, (id(below), "VDD"), tx)
             else:
                 # Take X out to its strap in the channel above on met1
                 # No other track of that channel reaches this far, so the jog crosses nothing.
@@ -454,8 +452,7 @@ def draw(layout):
                         raise ValueError(f"track {other} of the channel above crosses the output group")
                 cell.wire("met1", tx, ty, tx, track, TRACK_WIDTH)
                 drops.setdefault((id(above), "x"), []).append(tx)
-                low, high = spans.get((id(above), "x"), (tx, tx))
-                spans[(id(above), "x")] = (min(low, tx), max(high, tx))
+                widen(spans, (id(above), "x"), tx)
                 group_base = base
 
         for channel in (below, above):
