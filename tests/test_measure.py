@@ -1,7 +1,6 @@
 """Known-answer tests of the bench measurements."""
 
 import os
-import sys
 
 import numpy as np
 import pytest
