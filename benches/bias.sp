@@ -22,7 +22,7 @@ vsense_det IBDET ibdet_pin 0
 vsense_slc IBSLC ibslc_pin 0
 vsense_int IBINT ibint_pin 0
 vsense_dsc IBDSC ibdsc_pin 0
-xenv RF ENV ibdet_pin HOLD VDD 0 envdet
+xenv RF ENV ibdet_pin PD VDD 0 envdet
 xmux ENV 0 TM ENVM VDD 0 tgmux
 xavg ENVM REF HOLD VDD 0 avg
 xslc ENVM REF CLK ibslc_pin HOLD VDD 0 slicer

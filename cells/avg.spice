@@ -19,8 +19,9 @@ XCA OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 ; 1.56 pF, 10 us with 6.4 M
 
 * Track the envelope in hold
 * REF then starts from the envelope when HOLD falls instead of from 0 V, which saves about
-* two time constants of R_avg C_avg at the slow corner. In hold D2 is a plain diode, a
-* threshold weaker than with its gate lifted, so REF cannot start above the loaded envelope.
+* two time constants of R_avg C_avg at the slow corner. The detector runs from PD's release,
+* so through the rest of hold ENV is the carrier's envelope on its final load, and REF starts
+* there. In power-down D2 is a plain diode and REF follows its lower envelope.
 XMI1 holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate, low leakage
 XMI2 holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate, low leakage, L=0.6 because the L=0.5 bin fails its checks at ss
 XMT1 IN HOLD OUT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; low VT, conducts at the 0.18 V envelope of 0.3 V peak

@@ -5,7 +5,7 @@
 xbias PD HOLD IBDET IBSLC IBINT IBDSC VDD VSS bias
 
 * envelope path
-xenv RF ENV IBDET HOLD VDD VSS envdet
+xenv RF ENV IBDET PD VDD VSS envdet
 xmux ENV TPAT TM ENVM VDD VSS tgmux
 xavg ENVM REF HOLD VDD VSS avg
 

@@ -1,5 +1,5 @@
 * Envelope detector
-.subckt envdet RF ENV IB HOLD VDD VSS
+.subckt envdet RF ENV IB PD VDD VSS
 
 * Couple the pad into the doubler
 XCC RF A sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, so the 20 MHz pump droop stays a few mV
@@ -18,10 +18,12 @@ XD2 A G2 ENV VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 p
 XMG G2 G2 ENV VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate replica of D2
 XCG A G2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 150 fF, ten times the gate load on G2
 
-* Short CG in hold
+* Short CG in power-down
 * Otherwise MG pins G2 near ENV while A swings, CG charges the wrong way, and ENV
-* takes about 20 us to recover after hold at strong fields.
-XMGS A HOLD G2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
+* takes about 20 us to recover after power-down at strong fields. The detector runs on PD,
+* not on HOLD, so ENV reaches the carrier's envelope while the bias lines settle and REF,
+* which tracks ENVM in hold, starts from it.
+XMGS A PD G2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
 
 * Terminate IB
 XMR IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of D1 and sink unit
@@ -39,10 +41,10 @@ XMS8 ENV IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 
 * Feed the D2 gate from VDD
 * PB also conducts back into VDD once G2 rises above it. This clamps ENV about a threshold
 * under VDD at strong fields, at every corner, and draws nothing at weak fields.
-XPH CTOP HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; opens the PMOS side in hold, L=0.5 lands on a model bin that fails its checks at ss
+XPH CTOP PD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; opens the PMOS side in power-down, L=0.5 lands on a model bin that fails its checks at ss
 XPR PG PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reference unit
 XMR2 PG IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 5.5 nA, about half the IB unit, to save supply current
-XMPG PG HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds PG low in hold
+XMPG PG PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds PG low in power-down
 XPB1 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5.5 nA into the D2 gate
 XPB2 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5.5 nA into the D2 gate
 XPB3 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5.5 nA into the D2 gate
@@ -52,9 +54,11 @@ XPB6 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.
 XPB7 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5.5 nA into the D2 gate
 
 * Hold the envelope
-* Sized against the sink, so that a 20 MHz carrier leaves about 20 mV of ripple at typical while a gap
-* still pulls ENV 60 mV under REF within 0.5 us at the slow corner.
-XCH ENV VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 ; 120 fF
+* The slicer's input and the wires already put about 110 fF on ENV, so XCH is sized for the
+* fall in a gap: with about 170 fF in all, the 60 nA sink of ss_cold pulls ENV 60 mV under REF
+* within 0.4 us of a gap's start at 0.3 V peak, after eight short symbols. A 20 MHz carrier then leaves about 25 mV of ripple at typical
+* (80 nA for 50 ns), which the slicer and R_avg C_avg average out, and 1 mV at 869 MHz.
+XCH ENV VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; 60 fF, half the first cut's 120 fF, which left the slicer 18 ns late at ss_cold
 
 * Wire loads
 CWA A VSS 2f
