@@ -9,7 +9,9 @@ vsense vfield VDD 0
 vb vb 0 {vdd}
 
 * 20 MHz carrier, unmodulated until tmod, then a gap every short symbol
-* The first run keeps tmod past its end, the second starts the gaps at 20 us.
+* The first run keeps tmod past its end. The second starts the gaps at 60 us, about four
+* time constants of R_avg C_avg at ss_cold, because REF starts near 0 V at the operating
+* point, where the carrier is not rectified yet, and the averaged symbols must find it settled.
 .param tmod = 1
 .param tshort = 6.25u
 .func train(x) {gap(x) + gap(x - tshort) + gap(x - 2*tshort) + gap(x - 3*tshort) + gap(x - 4*tshort)
@@ -34,9 +36,9 @@ tran 2n 40u 0 2n
 wrdata active.dat i(vsense)
 
 * run thirteen gaps, of which the last eight symbols are averaged
-alterparam tmod = 20u
+alterparam tmod = 60u
 reset
-tran 2n 95.5u 0 2n
+tran 2n 135.5u 0 2n
 wrdata active_modulated.dat v(envsrc) v(clk) v(vb) i(vsense)
 .endc
 .end

@@ -103,7 +103,8 @@ Envelope of 16 mV at 0.3 V peak
 Ripple of 65 to 130 mV
    A D2 of W = 6 to 12 um let a large reverse current flow while A was low. W = 2 um, twice
    the replica, fixes it. Without a hold capacitor the ripple was still 63 mV; ripple and
-   fall time trade directly, and 120 fF on ENV balances them (22 mV peak to peak at tt).
+   fall time trade directly, and 120 fF on ENV balanced them (22 mV peak to peak at tt).
+   The capacitor was later halved for the delay at ss_cold (see the gap-to-edge delay note).
 
 Slow envelope after HOLD at strong fields
    While HOLD was high the replica pinned the D2 gate to the parked ENV, so the gate
@@ -260,6 +261,52 @@ Current under a reader's command
    both, while the other blocks add nothing. The slicer's class-AB node OAB falls in 133 ns
    (10 to 90%) at 0.3 V peak against 74 ns at 0.8 V peak, and rises in 37 and 24 ns, so the
    extra charge is crossbar current in the inverter that OAB drives.
+
+Modulated current read before REF had settled
+   In run D ``modulated_current`` read 999 at ss_cold and 0.3 V peak. The bench starts from
+   the operating point, where the carrier is not rectified yet, so REF starts near 0 V and
+   rises with a time constant of 12 to 15 us at ss_cold. With the gaps from 20 us the CLK
+   rises came 1.46 us after the first gap and 1.07 to 0.98 us after the averaged ones, so
+   the figure measured REF's start-up and not a settled command. The gaps now start at
+   60 us. The edges then come 0.74 us after the first gap and settle to 0.97 us, and the
+   figure reads 0.490 and 0.508 uA at ss_cold (``signoff sim signoff/demod.toml active
+   --corner ss_cold``); tt and ff_hot are unchanged.
+
+Charge a gap on the extracted core
+   With the slicer, integrator and discriminator extracted, ``modulated_current`` at ff_hot
+   and 0.8 V peak reads 0.824 uA (limit 0.8 uA) against 0.593 uA with a steady carrier, so
+   the edges add 1.44 pC a gap, twice the schematic's 0.74 pC. A copy of the ``active``
+   bench with a sense source on each block's supply (``signoff sim`` at ff_hot and 0.8 V
+   peak, extracted cells) puts 0.70 pC of it in the integrator, 0.42 pC in the
+   discriminator and 0.32 pC in the slicer. Almost all of the integrator's share comes in
+   the 250 ns after each CLK edge (0.34 pC at the rise, 0.385 pC at the fall), and it is
+   the charge of the one-shot's clock-driven nets, each of which carries 26 to 41 fF of wire
+   through the shared logic channels to the spines (209 fF for the six nets). The three
+   attempts, each measured with that bench:
+
+   ========================================================== ===================================
+   change                                                     modulated current, ff_hot, 0.8 V
+                                                              peak, and what else moved
+   ========================================================== ===================================
+   1: hold capacitor on ENV halved (kept, see the gap-to-edge 0.824 uA, unchanged; 0.560 uA at
+   delay note)                                                tt and 0.3 V peak, where it read 999
+   2: the one-shot's DELAYB inverter made long (L = 4 um),     0.829 uA, integrator 0.74 pC a gap;
+   against crossbar current on the slow node                  not kept, since the charge is the
+                                                              nets' own capacitance
+   3: the one-shot drawn as its own pair of rows with local   0.780 uA, integrator 0.44 pC a gap
+   spines (83 fF on the six nets), XCT widened to keep the    (met); not kept, because the decision
+   boost time                                                 time moved, see below
+   ========================================================== ===================================
+
+   Attempt 3 meets the row but moves the decision time at code 5 from 9.37 to 9.80 us at tt
+   (nominal), and ``decision_spread`` at rc_high_hot from 12.09 to 12.44 us (limit
+   12.25 us, 30 samples). The old channels ran CLKB1 and CLKB3 beside RAMP with 5.7 fF
+   between them, so each CLK fall lifts RAMP by about 28 mV at ff_hot before the crossing,
+   and the committed code was chosen with that kick in place (see the clock kick on RAMP in
+   the integrator's notes). Attempt 3 also brings RESET to within 0.2 to 0.4 ns of the
+   discriminator's CLKI edge at ff_hot, against about 3 ns before. Drawing the one-shot
+   apart therefore needs more delay before RESET and the trim code chosen again on the new
+   cells; it is kept on a branch and not in the product.
 
 Supply peaks at start-up
    The ``startup`` bench reads supply peaks of 137 uA at tt (0.3 V peak) and 368 uA at ff_hot
@@ -989,6 +1036,16 @@ First edge after PD release at ss_cold
    the supply ramp and PD release), so the discriminator's late start was not the cause. The
    cause was REF and ENV starting from 0 V after hold (see that note in the envelope
    section).
+
+Clock kick on RAMP
+   In the drawn integrator the one-shot's nets CLKB1 and CLKB3 run beside RAMP in the
+   logic channels, with 5.7 fF between them and RAMP in the extraction. Each CLK fall,
+   about 2.2 us into a symbol and before the crossing, lifts RAMP by about 28 mV at
+   ff_hot, and the decision time at code 5 (9.37 us nominal at tt on a copy of the
+   decision deck) includes that kick. A drawing of the one-shot apart from RAMP (attempt 3
+   on the charge a gap, in the supply current notes) removes the kick and gives 9.80 us at
+   code 5. The kick is still in the product, and the trim code rests on it, which is
+   listed in the open items.
 
 Benches
 -------

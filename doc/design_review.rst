@@ -9,8 +9,9 @@ is a deck that was run while the block was designed and is not kept in the repos
 figure is a guide, not a sign-off. Run A is the whole sign-off run of commit e14b5b2 from a
 clean clone, and run B the one of commit 2e48e01, which changed one switch of the
 integrator. Run C is the whole ``make signoff`` run of commit 0e883d2, the first with the
-slicer extracted in the channel (all 2026-12-22). A ``signoff sim`` run is named by its
-command.
+slicer extracted in the channel (all 2026-12-22), and run D the one of commit 0346396,
+which changed the envelope detector's hold capacitor and hold signal (2026-12-23). A
+``signoff sim`` run is named by its command.
 
 First review of the plan
 ------------------------
@@ -30,7 +31,7 @@ First review of the plan
      - serious
      - The doubler cancels both drops: D1 has its gate on an IB replica and clamps node A near -0.1 V, and the gate of D2 rides on A through a capacitor held one threshold above it, so D2 conducts at the peaks of A.
      - ``detector`` prints ``env_high_v`` at every corner; ``decode`` at 0.3 V peak at
-       ss_cold. Run: ENV_high at 0.3 V peak is 0.317 V at tt, 0.344 V at ss_cold and 0.299 V at ff_hot, and ``decode`` has no error at 0.3 V peak at any corner (run C).
+       ss_cold. Run D: ENV_high at 0.3 V peak is 0.311 V at tt, 0.339 V at ss_cold and 0.289 V at ff_hot with the 60 fF hold capacitor, and ``decode`` has no error at 0.3 V peak at any corner.
    * - R2
      - ss_cold, 1.4 V, 0.6 V peak: standard-Vt complementary pairs leave a dead band from
        about 0.4 to 0.55 V, where ENV and REF sit during long symbols.
@@ -61,7 +62,7 @@ First review of the plan
      - HOLD (PD or bias not ready) ties REF to the envelope, whose doubler then works as a plain diode and stays below its loaded level, and parks CLK, DATA and RAMP.
        A bias kick charges the lines, start-up sinks pull the mirror gates of the integrator and discriminator below their operating points while HOLD is high, and the slicer keeps CLK parked until its own lines are ready.
      - ``startup`` with the carrier on through the ramp and a 50 us PD; ``bias`` loaded by
-       the real IB nodes. Run C, extracted slicer: first correct edge at 0.3 V peak 35.9, 79.6 and 23.2 us after the ramp and 35.9, 79.6 and 48.1 us after PD release, at tt, ss_cold and ff_hot, and at most 48.1 us at 0.8 V peak. ss_cold at 0.3 V peak misses and is open, because the gap-to-edge delay there is over 1 us (R9). REF now tracks the envelope in hold instead of being emptied, which took ss_cold at 0.8 V peak from 79.5 to 48.1 us.
+       the real IB nodes. Run D, extracted core: first correct edge at 0.3 V peak 23.0, 48.2 and 22.9 us after the ramp and 23.0, 48.2 and 48.0 us after PD release, at tt, ss_cold and ff_hot, and at most 48.1 us at 0.8 V peak, so both rows are met. The envelope detector now runs from PD's release instead of from HOLD's fall, so REF starts at the envelope when HOLD falls; run C had read 79.6 us at ss_cold and 0.3 V peak, with REF starting at 0.01 V.
    * - R6
      - Start-up and bias figures could pass a broken circuit (a false first rise, a supply
        crossing a few uV short, a bias stuck at zero).
@@ -86,19 +87,19 @@ First review of the plan
      - HOLD holds CLK, DATA and RAMP low with pull-downs that work from the lowest
        supply.
      - ``startup`` prints ``clk_mid_us`` (time CLK spends between 10 and 90% of VDD) and
-       ``peak_supply_ua``. Run C: CLK spends 1.6, 2.3 and 0.8 us between 10 and 90% of VDD at tt, ss_cold and ff_hot, and the peak supply current reaches 491, 344 and 1070 uA, up from 137, 92 and 368 uA before the slicer was extracted and REF tracked the envelope in hold. The new peaks are not traced yet and are on the list of open items.
+       ``peak_supply_ua``. Run D: CLK spends 1.6, 2.3 and 0.8 us between 10 and 90% of VDD at tt, ss_cold and ff_hot, and the peak supply current reaches 494, 343 and 1079 uA (491, 344 and 1070 uA in run C), up from 137, 92 and 368 uA before the slicer was extracted and REF tracked the envelope in hold. The new peaks are not traced yet and are on the list of open items.
    * - R9
      - 0.3 V peak after a run of short symbols: ENV falls too slowly and the delay
        reaches 1.02 us.
      - serious
-     - The envelope node carries a 120 fF hold capacitor and 0.19 to 0.23 pF in all with ENVM; the sink is eight mirror units (80 to 100 nA); R_avg is ten 0.35 um segments of 6.4 Mohm in all.
+     - The envelope node carries a 60 fF hold capacitor and about 0.17 pF in all with ENVM and the slicer's input; the sink is eight mirror units (80 to 100 nA); R_avg is ten 0.35 um segments of 6.4 Mohm in all.
      - ``decode`` has eight short symbols before the measured gaps; row ``delay``.
-       Run C, extracted slicer: 0.971, 1.018 and 0.930 us at tt, ss_cold and ff_hot. ss_cold misses and is open; the extracted slicer is about 0.25 us slower than its schematic.
+       Run D, extracted core: 0.915, 0.963 and 0.885 us at tt, ss_cold and ff_hot, met. Run C, with 120 fF, had missed ss_cold at 1.018 us; the extracted slicer is about 0.25 us slower than its schematic.
    * - m1
      - CI time estimated at 15 to 36 minutes.
      - minor
      - The 869 MHz run is kept near 11 us; faults are aimed at short benches.
-     - CI time is printed at the end of every CI run. Run C: the whole ``make signoff`` took about 34 minutes on 8 cores.
+     - CI time is printed at the end of every CI run. Run D: the whole ``make signoff`` took about 41 minutes on 8 cores, two of which were busy with another simulation (run C: about 34 minutes).
    * - m2
      - The power-down figure would include the bench's own gates.
      - minor
@@ -153,7 +154,7 @@ Second review of the plan
      - serious
      - The figure is the time of the CLK rise. Each phase places a gap 0.1 us before
        47.5 us, so a circuit that misses it prints more than 60 us.
-     - ``tests/test_measure.py`` has that late circuit (it reads 60.4 us). Run C, extracted slicer: first correct edge at 0.3 V peak 35.9, 79.6 and 23.2 us after the ramp and 35.9, 79.6 and 48.1 us after PD release, at tt, ss_cold and ff_hot, and at most 48.1 us at 0.8 V peak. ss_cold at 0.3 V peak misses and is open, because the gap-to-edge delay there is over 1 us (R9). REF now tracks the envelope in hold instead of being emptied, which took ss_cold at 0.8 V peak from 79.5 to 48.1 us.
+     - ``tests/test_measure.py`` has that late circuit (it reads 60.4 us). Run D, extracted core: first correct edge at 0.3 V peak 23.0, 48.2 and 22.9 us after the ramp and 23.0, 48.2 and 48.0 us after PD release, at tt, ss_cold and ff_hot, and at most 48.1 us at 0.8 V peak, so both rows are met. The envelope detector now runs from PD's release instead of from HOLD's fall, so REF starts at the envelope when HOLD falls; run C had read 79.6 us at ss_cold and 0.3 V peak, with REF starting at 0.01 V.
    * - S4
      - The test logic cannot tell when the channel is ready, so a good part can fail its
        signature, and the first DATA depends on how long RAMP has run.
@@ -212,14 +213,15 @@ Review of the first cut
        discriminator's line then settled last (36.1 us), from 5.2 fF of coupling between its
        IB line and the latch node MASTER in the drawn discriminator. IB now runs between VSS
        shield tracks (0.8 fF), and the tail mirror gate is kicked to VSS when HOLD falls.
-     - ``bias`` at every corner (run C): 17.2, 15.9 and 7.8 us, met.
+     - ``bias`` at every corner (run D): 15.2, 15.9 and 7.8 us, met.
    * - C4
      - ``detector_match`` 17.7% at ss_cold and 0.8 V peak, moving with the tolerance.
      - serious
      - At reltol 1e-5 the error falls to 1.8% (20 ps steps) and 2.2% (10 ps steps), so it
        was numerical. The bench runs at reltol 1e-5 with 20 ps steps and the detector is
        unchanged.
-     - ``detector`` at every corner and both amplitudes (run C): 1.21 to 2.43%.
+     - ``detector`` at every corner and both amplitudes (run D, 60 fF hold capacitor):
+       2.24 to 5.11%, the worst at ff_hot and 0.3 V peak (run C, with 120 fF: 1.21 to 2.43%).
    * - C5
      - Slow class-AB edges, supply peaks at start-up, and no row on the current under a
        command.
@@ -228,11 +230,13 @@ Review of the first cut
        OAB to 50 to 107 ns on the schematic. The start-up peaks were traced to the two HOLD
        edges (the HOLDLATE capacitors and the HOLD pull-ups, 0.45 to 0.95 pC an edge).
      - ``active`` prints ``modulated_ua`` over eight settled short symbols, row
-       ``modulated_current`` (run C, extracted slicer: 0.588 to 0.823 uA where measured and
-       999 at tt and 0.3 V peak and at ss_cold, where an edge comes later than 1 us; open);
-       ``startup`` prints ``charge_nc`` (0.065 nC at ss_cold, 0.098 nC at ff_hot, run C). The
-       extracted slicer's OAB and X edges (110 to 196 ns and 35 to 65 ns in hand runs) are
-       open.
+       ``modulated_current`` (``signoff sim signoff/demod.toml active`` at each corner on
+       commit 0346396 with the gaps from 60 us, extracted core: 0.560 / 0.586 uA at tt,
+       0.490 / 0.508 uA at ss_cold, 0.799 / 0.823 uA at ff_hot, at 0.3 / 0.8 V peak). ff_hot
+       at 0.8 V peak is open after three recorded attempts; 0.70 pC of the 1.44 pC a gap is
+       the wire of the integrator's one-shot. ``startup`` prints ``charge_nc`` (0.066 nC at
+       ss_cold, 0.098 nC at ff_hot, run D). The extracted slicer's OAB and X edges (110 to
+       196 ns and 35 to 65 ns in hand runs) are open.
    * - C6
      - The R2 and R3 sweeps could not be repeated.
      - serious
@@ -243,9 +247,9 @@ Review of the first cut
      - minor
      - The slicer, integrator and discriminator are drawn, DRC-clean and LVS-matched, and
        the channel rows simulate all three extracted.
-     - ``decode`` (run C): no error at any corner and amplitude. The extracted slicer misses
-       ``slicer_delay`` and, through it, ``delay`` and the start-up rows at ss_cold and 0.3 V
-       peak; these are on the list of open items.
+     - ``decode`` (run D): no error at any corner and amplitude, and ``delay`` and both
+       start-up rows are met at every corner. The extracted slicer misses ``slicer_delay``,
+       which is on the list of open items.
    * - C8
      - The trim centres the decision at tt but cannot absorb the process spread.
      - minor
@@ -284,7 +288,7 @@ Review of the revised plan
      - serious
      - The figure averages eight settled short symbols only, and reads 999 unless every gap
        in the window gives one CLK rise.
-     - ``modulated_current`` at every corner (run C): see C5, open.
+     - ``modulated_current`` at every corner: see C5, open at ff_hot and 0.8 V peak.
    * - D4
      - One common-centroid array could not span two separately drawn cells, and dropping
        ``Cw_*`` would drop RAMP's wire.

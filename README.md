@@ -20,24 +20,27 @@ RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buff
 Every block is a transistor schematic. The slicer, the integrator and the discriminator are
 also drawn by `layout/draw.py` and pass the kit's DRC (KLayout and Magic) and LVS. The
 channel rows simulate these three cells extracted from their layouts (capacitance), with
-`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run C, the whole
-`make signoff` run of every configuration on commit 0e883d2 (2026-12-22, about 33 minutes on
-8 cores). `signoff` labels its channel rows "on the schematic" although the drawn cells were
-extracted; that is listed as a tool item in `signoff/pending`.
+`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run D, the whole
+`make signoff` run of every configuration on commit 0346396 (2026-12-23, about 41 minutes on
+8 cores, two of them busy with another simulation), except `modulated_current`, which comes
+from `signoff sim signoff/demod.toml active` at each corner on the same circuit after its
+bench was made to start the gaps from a settled REF (see the design notes). `signoff` labels
+its channel rows "on the schematic" although the drawn cells were extracted; that is listed
+as a tool item in `signoff/pending`.
 
 | figure | limit | value | netlist | met |
 |---|---|---|---|---|
 | decoding errors at tt, 0.3 to 0.8 V peak (`decode_tt`) | 0 | 0 | channel | yes |
 | decoding errors, every corner, 0.3 to 0.8 V peak (`decode`) | 0 | 0 | channel | yes |
-| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.971 / 1.018 / 0.930 us | channel | no at ss_cold, open |
-| first correct edge after the supply ramp (`startup_supply`) | 60 us | 35.9 / 79.6 / 23.2 us at 0.3 V peak, 23.1 / 48.1 / 23.0 us at 0.8 V peak | channel | no at ss_cold and 0.3 V peak, open |
-| first correct edge after PD release (`startup_pd`) | 60 us | 35.9 / 79.6 / 48.1 us at 0.3 V peak, 23.1 / 48.1 / 48.0 us at 0.8 V peak | channel | no at ss_cold and 0.3 V peak, open |
+| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.915 / 0.963 / 0.885 us | channel | yes |
+| first correct edge after the supply ramp (`startup_supply`) | 60 us | 23.0 / 48.2 / 22.9 us at 0.3 V peak, 23.1 / 48.1 / 23.0 us at 0.8 V peak | channel | yes |
+| first correct edge after PD release (`startup_pd`) | 60 us | 23.0 / 48.2 / 48.0 us at 0.3 V peak, 22.9 / 48.0 / 47.9 us at 0.8 V peak | channel | yes |
 | slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 4.29 mV | slicer extracted, tt | yes |
 | slicer offset sigma at VDD - 0.1 V (`offset_high_cm`) | 8 mV | 4.09 mV | slicer extracted, tt | yes |
 | active current (`active_current`) | 0.8 uA | 0.411 / 0.436 uA at 0.3 / 0.8 V peak | channel, tt | yes |
 | power-down current (`pd_current`) | 20 nA | 3.54 nA | channel, ff_hot | yes |
-| bias start-up (`bias_startup`) | 20 us | 17.2 / 15.9 / 7.8 us | bias with the extracted integrator and discriminator | yes |
-| detector match, 869 against 20 MHz (`detector_match`) | 10% | 1.39 / 1.80 / 2.43% | schematic, worst amplitude | yes |
+| bias start-up (`bias_startup`) | 20 us | 15.2 / 15.9 / 7.8 us | bias with the extracted integrator and discriminator | yes |
+| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.77 / 2.43 / 5.11% | schematic, worst amplitude | yes |
 | decision time at the committed code 5 (`trim_decision`) | 9.0 to 9.8 us | 9.05 us | extracted integ and discrim, tt | yes |
 | model delay against the transistors (`model_delay`) | 15% | not built | | open |
 | test-mode logic bench, reset test and flow | | not built | | open |
@@ -50,7 +53,7 @@ The project's own rows:
 | offset sigma at 0.1 V, VDD/2 and VDD - 0.1 V, every corner | 8 mV | at most 5.29 mV (ff_hot, VDD - 0.1 V) | slicer extracted | yes |
 | built-in offset less 3 sigma, same points | at least 8 mV | at least 9.78 mV (ss_cold, 0.1 V) | slicer extracted | yes |
 | slicer delay for a 100 mV pull, every sample (`slicer_delay`) | 0.35 us | up to 0.543 / 0.631 / 0.550 us | slicer extracted | no, open |
-| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | 0.588 to 0.823 uA where measured, 999 (an edge later than 1 us) at tt and 0.3 V peak and at ss_cold | channel | no, open |
+| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | 0.560 to 0.586 / 0.490 to 0.508 / 0.799 to 0.823 uA | channel | no at ff_hot and 0.8 V peak, open |
 | decision time, mean plus and minus 3 sigma (`decision_spread`) | 6.5 to 12.25 us | 8.95 to 9.77 / 10.20 to 11.40 / 7.49 to 8.09 us; crossings 6.81 to 12.09 us | extracted integ and discrim | yes |
 | decision time sigma over its mean (`decision_sigma`) | 2.5% (1.7% at the crossings) | 1.46 / 1.85 / 1.29%; 1.18, 1.16 and 2.04% at rc_high_hot, ss_hot and ff_cold | extracted integ and discrim | no at ff_cold, open |
 | integrator reset pulse (`reset_pulse`) | 0.1 us | 0.045 / 0.069 / 0.020 us | integ extracted | yes |
@@ -64,7 +67,7 @@ CI prints. The design notes (doc/design_notes.rst) give the block runs behind ea
 and doc/design_review.rst gives the test or run for each finding of the design review.
 
 The layouts are in doc/layout_slicer.png, doc/layout_integ.png and doc/layout_discrim.png.
-Their areas are 12,763, 32,606 and 64,470 um2 (run C).
+Their areas are 12,763, 32,606 and 64,470 um2 (run D).
 
 ## Set-up and use
 
