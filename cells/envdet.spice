@@ -55,10 +55,11 @@ XPB7 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.
 
 * Hold the envelope
 * The slicer's input and the wires already put about 110 fF on ENV, so XCH is sized for the
-* fall in a gap: with about 170 fF in all, the 60 nA sink of ss_cold pulls ENV 60 mV under REF
-* within 0.4 us of a gap's start at 0.3 V peak, after eight short symbols. A 20 MHz carrier then leaves about 25 mV of ripple at typical
-* (80 nA for 50 ns), which the slicer and R_avg C_avg average out, and 1 mV at 869 MHz.
-XCH ENV VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; 60 fF, half the first cut's 120 fF, which left the slicer 18 ns late at ss_cold
+* fall in a gap. With about 170 fF in all, the 60 nA sink of ss_cold pulls ENV 60 mV under
+* REF within 0.4 us of a gap's start at 0.3 V peak, after eight short symbols. A 20 MHz
+* carrier then leaves about 25 mV of ripple at typical (80 nA for 50 ns), which the slicer
+* and R_avg C_avg average out, and under 1 mV at 869 MHz.
+XCH ENV VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; 60 fF, since 120 fF left the gap-to-edge delay 18 ns over at ss_cold
 
 * Wire loads
 CWA A VSS 2f

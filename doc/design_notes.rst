@@ -200,36 +200,37 @@ REF and ENV started from 0 V after hold
    REF has settled (the row ``delay``).
 
 Gap-to-edge delay 18 ns over at ss_cold
-   Run C gave 1.018 us at ss_cold and 0.3 V peak. A copy of the decode bench with ENV,
-   ENVM, REF and the slicer's nodes written out (``signoff sim`` at ss_cold and 0.3 V peak,
-   the extracted slicer, integrator and discriminator) split the worst gap, the tenth short
+   Run C gave 1.018 us at ss_cold and 0.3 V peak. A copy of the decode bench with ENV, ENVM,
+   REF and the slicer's nodes written out (``signoff sim`` at ss_cold and 0.3 V peak, the
+   extracted slicer, integrator and discriminator) split the worst gap, the tenth short
    symbol, where REF has sagged to 0.285 V against 0.322 V of carrier-on envelope. Counted
-   from the gap's start, ENVM crossed REF at 0.21 us and was 60 mV under it at 0.44 us;
-   the slicer's class-AB node OAB crossed mid-rail at 0.94 us and CLK rose at 1.02 us. ENV
-   fell at 0.26 V/us, which puts about 230 fF on the sink of about 60 nA at ss_cold, of which the hold
-   capacitor XCH was 120 fF and the slicer's input, the mux and the wires the rest. XCH is
-   now 60 fF. The same run then gives 0.963 us at ss_cold, and ``signoff sim`` of
-   ``decode`` gives 0.915 us at tt and 0.885 us at ff_hot, with no decode error. By the sizes, the
-   20 MHz ripple on ENV grows from about 17 to 25 mV at tt (80 nA for 50 ns), which the
-   slicer and R_avg C_avg average out; ``detector`` at ss_cold reads 2.27 and 2.43% at 0.3 and 0.8 V peak (limit
-   10%). The faster fall also brought ``modulated_current`` at tt and 0.3 V peak from 999
-   (a CLK rise over 1 us after its gap) to 0.560 uA.
+   from the gap's start, ENVM crossed REF at 0.21 us and was 60 mV under it at 0.44 us; the
+   slicer's class-AB node OAB crossed mid-rail at 0.94 us and CLK rose at 1.02 us. ENV fell
+   at 0.26 V/us, which puts about 230 fF on the sink of about 60 nA at ss_cold, of which the
+   hold capacitor XCH was 120 fF and the slicer's input, the mux and the wires the rest. XCH
+   is now 60 fF. With this change and the next one together, the same run gives 0.963 us at
+   ss_cold, and ``signoff sim`` of ``decode`` gives 0.915 us at tt and 0.885 us at ff_hot,
+   with no decode error. By the sizes, the 20 MHz ripple on ENV grows from about 17 to 25 mV
+   at tt (80 nA for 50 ns), which the slicer and R_avg C_avg average out; ``detector`` at
+   ss_cold reads 2.27 and 2.43% at 0.3 and 0.8 V peak (limit 10%). The faster fall also
+   brought ``modulated_current`` at tt and 0.3 V peak from 999 (a CLK rise over 1 us after
+   its gap) to 0.560 uA.
 
 REF started at 0.01 V after the supply ramp
    Run C read 79.6 us for both start-up rows at ss_cold and 0.3 V peak. In a copy of the
    ``startup`` bench with REF, ENV and the slicer's nodes written out (same corner and
-   carrier, run C's circuit), HOLD fell about 13 us after the supply passed 1.4 V, but ENV stood at 0.01 V until then: the detector
-   was held by HOLD, so D2 was a plain diode and the sink, already running on the bias,
-   emptied ENV. REF, which tracks ENVM in hold, started from there and rose with a time
-   constant of 12 to 15 us, to 0.257 V at the gap at 47.4 us (edge 1.22 us after it) and
-   0.288 V at the gap at 59.9 us (edge 1.00 us after it). The detector now runs on PD
-   instead of HOLD, so it works through the rest of hold, while the bias lines settle. With
-   this change and the smaller XCH above, REF starts at 0.344 V, the envelope, and the
-   same run reads 48.2 us for both rows (the change was not run alone).
-   In that run the first two gaps still give no edge, because the slicer waits for its RDY timer: its
-   lines settle about 15 us after HOLD falls, but RDY trips about 25 us after it at
-   ss_cold. A smaller ready capacitor would give back about 9 us there; it was not
-   changed, since the row holds with 12 us to spare and the cell is drawn.
+   carrier, run C's circuit), HOLD fell about 13 us after the supply passed 1.4 V, but ENV
+   stood at 0.01 V until then: the detector was held by HOLD, so D2 was a plain diode and
+   the sink, already running on the bias, emptied ENV. REF, which tracks ENVM in hold,
+   started from there and rose with a time constant of 12 to 15 us, to 0.257 V at the gap at
+   47.4 us (edge 1.22 us after it) and 0.288 V at the gap at 59.9 us (edge 1.00 us after
+   it). The detector now runs on PD instead of HOLD, so it works through the rest of hold,
+   while the bias lines settle. With this change and the smaller XCH above, REF starts at
+   0.344 V, the envelope, and the same run reads 48.2 us for both rows (the change was not
+   run alone). In that run the first two gaps still give no edge, because the slicer waits
+   for its RDY timer: its lines settle about 15 us after HOLD falls, but RDY trips about 25
+   us after it at ss_cold. A smaller ready capacitor would give back about 9 us there; it
+   was not changed, since the row holds with 12 us to spare and the cell is drawn.
 
 Supply current
 --------------
