@@ -231,7 +231,7 @@ Review of the first cut
        edges (the HOLDLATE capacitors and the HOLD pull-ups, 0.45 to 0.95 pC an edge).
      - ``active`` prints ``modulated_ua`` over eight settled short symbols, row
        ``modulated_current`` (``signoff sim signoff/demod.toml active`` at each corner on
-       commit 0346396 with the gaps from 60 us, extracted core: 0.560 / 0.586 uA at tt,
+       commit b555f23, whose bench starts the gaps at 60 us, extracted core: 0.560 / 0.586 uA at tt,
        0.490 / 0.508 uA at ss_cold, 0.799 / 0.823 uA at ff_hot, at 0.3 / 0.8 V peak). ff_hot
        at 0.8 V peak is open after three recorded attempts; 0.70 pC of the 1.44 pC a gap is
        the wire of the integrator's one-shot. ``startup`` prints ``charge_nc`` (0.066 nC at
@@ -278,7 +278,7 @@ Review of the revised plan
      - A +4 sigma part had no overdrive left, and no row ran the slicer's delay with
        mismatch.
      - serious
-     - ENV_high stays at 0.344 V at 0.3 V peak at ss_cold. The offset bench has a step phase
+     - ENV_high stays at 0.339 V at 0.3 V peak at ss_cold (run D). The offset bench has a step phase
        of 100 mV at 0.1 V common mode.
      - ``slicer_delay`` on the extracted slicer: worst 0.543, 0.631 and 0.550 us at tt,
        ss_cold and ff_hot (run C), open after three recorded attempts. On the schematic it was
