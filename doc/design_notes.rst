@@ -225,12 +225,13 @@ REF started at 0.01 V after the supply ramp
    started from there and rose with a time constant of 12 to 15 us, to 0.257 V at the gap at
    47.4 us (edge 1.22 us after it) and 0.288 V at the gap at 59.9 us (edge 1.00 us after
    it). The detector now runs on PD instead of HOLD, so it works through the rest of hold,
-   while the bias lines settle. With this change and the smaller XCH above, REF starts at
-   0.344 V, the envelope, and the same run reads 48.2 us for both rows (the change was not
-   run alone). In that run the first two gaps still give no edge, because the slicer waits
-   for its RDY timer: its lines settle about 15 us after HOLD falls, but RDY trips about 25
-   us after it at ss_cold. A smaller ready capacitor would give back about 9 us there; it
-   was not changed, since the row holds with 12 us to spare and the cell is drawn.
+   while the bias lines settle. Its port, HOLD in the plan's block table, is named PD and
+   tied to the PD pin. With this change and the smaller XCH above, REF starts at 0.344 V,
+   the envelope, and the same run reads 48.2 us for both rows (the change was not run
+   alone). In that run the first two gaps still give no edge, because the slicer waits for
+   its RDY timer: its lines settle about 15 us after HOLD falls, but RDY trips about 25 us
+   after it at ss_cold. A smaller ready capacitor would give back about 9 us there; it was
+   not changed, since the row holds with 12 us to spare and the cell is drawn.
 
 Supply current
 --------------

@@ -10,7 +10,7 @@ draws under 0.8 uA.
 RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buffer--> CLK
                         TPAT, TM       +--[avg]-- REF -- INN                  |
                                                                               v
-[bias] --> HOLD, IB to every block     [integ] CLK --> one-shot --> reset, RAMP; I_t on ITH
+[bias] --> IB, HOLD (envdet: PD)       [integ] CLK --> one-shot --> reset, RAMP; I_t on ITH
   ^ PD                                 [discrim] RAMP > I_t R_th at CLK --buffer--> DATA
                                                  ^ TRIM0..2
 ```
