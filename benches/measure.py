@@ -164,12 +164,13 @@ def first_correct_edge(time, envelope, clk, data, supply, begin, end):
     """Time of the first correct CLK rise in [begin, end), or None.
 
     From that rise on, every gap gives exactly one rise within the edge window, no other rise
-    comes, and DATA is right from the next edge on.
+    comes, and DATA is right from the next edge on. The rise of the last gap never counts,
+    because no DATA follows it in the window.
     """
     keep = (time >= begin) & (time < end)
     time, envelope, clk, data, supply = time[keep], envelope[keep], clk[keep], data[keep], supply[keep]
     threshold, starts, bits, rises, matched, _ = gap_edges(time, envelope, clk, supply, EDGE_WINDOW_US)
-    for first, group in enumerate(matched):
+    for first, group in enumerate(matched[:-1]):
         if len(group) != 1:
             continue
         later = rises[rises >= group[0]]

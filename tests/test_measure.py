@@ -103,16 +103,17 @@ def test_decode_late_rise_is_missed_not_matched_to_next_gap():
     assert figures["delay_us"] == measure.NO_EDGE
 
 
-START_OFFSETS_US = [22.4, 34.9, 47.4, 59.9, 66.15, 78.65, 84.9, 91.15]
-START_BITS = [1, 1, 1, 0, 1, 0, 0]
+START_OFFSETS_US = [22.4, 34.9, 47.4, 59.9, 66.15]
+START_BITS = [1, 1, 1, 0]
+START_WINDOW_US = 70.15
 
 
-def startup_traces(ready_us, release_ready_us=None, false_rise_us=None, stuck=False, supply=VDD):
+def startup_traces(ready_us, release_ready_us=None, false_rise_us=None, stuck=False, supply=VDD, data_high=False):
     """A circuit that gives correct edges 0.5 us after each gap once it is ready."""
     t14 = 1e-6 + 5e-6 * 1.4 / supply
-    tpd = t14 + 95e-6
-    trel = tpd + 50e-6
-    time = np.arange(0, trel + 96e-6, STEP)
+    tpd = t14 + START_WINDOW_US * 1e-6
+    trel = tpd + 30e-6
+    time = np.arange(0, trel + START_WINDOW_US * 1e-6, STEP)
     source = np.clip((time - 1e-6) / 5e-6, 0, 1) * supply
     powerdown = np.where((time >= tpd) & (time < trel), VDD, 0.0)
     starts = []
@@ -129,7 +130,7 @@ def startup_traces(ready_us, release_ready_us=None, false_rise_us=None, stuck=Fa
     if false_rise_us is not None:
         edges.append(trel + false_rise_us * 1e-6)
     clk = np.full_like(time, VDD) if stuck else pulses(time, sorted(edges))
-    data = levels(time, changes)
+    data = np.full_like(time, VDD) if data_high else levels(time, changes)
     return time, envelope_of(time, starts), clk, data, np.full_like(time, VDD), source, powerdown
 
 
@@ -167,6 +168,18 @@ def test_startup_phases_are_kept_apart(first, second):
 def test_startup_false_rise_at_release_is_not_a_correct_edge():
     figures = measure.startup(*startup_traces(ready_us=20, false_rise_us=0.3), 1.4)
     assert figures["pd_us"] == pytest.approx(22.9, abs=0.01)
+
+
+def test_startup_rise_of_the_last_gap_alone_is_not_a_correct_edge():
+    figures = measure.startup(*startup_traces(ready_us=60), 1.4)
+    assert figures["supply_us"] == measure.NO_EDGE
+    assert figures["pd_us"] == measure.NO_EDGE
+
+
+def test_startup_data_stuck_high_misses_the_short_symbol():
+    figures = measure.startup(*startup_traces(ready_us=20, data_high=True), 1.4)
+    assert figures["supply_us"] == measure.NO_EDGE
+    assert figures["pd_us"] == measure.NO_EDGE
 
 
 def test_startup_stuck_clock():
@@ -283,6 +296,33 @@ def write_data(folder, name, header, rows):
         for row in rows:
             handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
     return path
+
+
+STARTUP_COLUMNS = ["time", "v(envsrc)", "v(clk)", "v(data)", "v(vb)", "v(vsrc)", "v(pdsrc)", "i(vsense)"]
+
+
+def startup_file(folder, columns=STARTUP_COLUMNS):
+    traces = list(startup_traces(ready_us=20))
+    time = traces[0]
+    current = np.full_like(time, 1e-6)
+    current[np.argmin(np.abs(time - 100e-6))] = 400e-6
+    rows = np.column_stack(traces + [current])[::4]
+    return write_data(folder, "startup.dat", columns, rows[:, :len(columns)])
+
+
+def test_startup_figures_from_the_data_file(tmp_path):
+    startup_file(tmp_path)
+    figures = measure.run("startup", str(tmp_path))
+    assert figures["supply_us"] == pytest.approx(22.9, abs=0.02)
+    assert figures["pd_us"] == pytest.approx(22.9, abs=0.02)
+    assert figures["peak_supply_ua"] == pytest.approx(400, rel=0.001)
+    assert figures["charge_nc"] == pytest.approx(1e-6 * (1e-6 + 5e-6 * 1.4 / VDD + 60e-6) * 1e9, rel=0.01)
+
+
+def test_startup_file_without_the_supply_current_fails(tmp_path):
+    startup_file(tmp_path, STARTUP_COLUMNS[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.run("startup", str(tmp_path))
 
 
 def test_active_average(tmp_path):
