@@ -36,8 +36,8 @@ xio CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 pdsrc vb bench_io
 xdut RF CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 VDD 0 demod
 
 * 5 ns maximum step, ten points a carrier period
-* The 2 ns step gives the same start-up figures at tt, ss_cold and ff_hot, in about 2.7
-* times the CPU time.
+* The 2 ns step gives the same start-up figures at tt, ss_cold and ff_hot, in 2.4 to 2.7
+* times the CPU time. The supply peak is a spike under 10 ns and reads up to 1.4% lower here.
 .save v(envsrc) v(clk) v(data) v(vb) v(vsrc) v(pdsrc) i(vsense)
 .tran 5n {trel + window} 0 5n
 .control
