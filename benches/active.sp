@@ -9,10 +9,10 @@ vsense vfield VDD 0
 vb vb 0 {vdd}
 
 * 20 MHz carrier, unmodulated until tmod, then a gap every short symbol
-* The first run keeps tmod past its end. The second starts the gaps at 60 us, about four
-* time constants of R_avg C_avg at ss_cold, because REF starts near 0 V at the operating
-* point, where the carrier is not rectified yet, and the averaged symbols must find it settled.
-.param tmod = 1
+* The gaps start at 60 us, about four time constants of R_avg C_avg at ss_cold, because REF
+* starts near 0 V at the operating point, where the carrier is not rectified yet, and the
+* averaged symbols must find it settled. The steady current is averaged from 20 to 40 us.
+.param tmod = 60u
 .param tshort = 6.25u
 .func train(x) {gap(x) + gap(x - tshort) + gap(x - 2*tshort) + gap(x - 3*tshort) + gap(x - 4*tshort)
 + + gap(x - 5*tshort) + gap(x - 6*tshort) + gap(x - 7*tshort) + gap(x - 8*tshort) + gap(x - 9*tshort)
@@ -25,20 +25,19 @@ vpdsrc pdsrc 0 0
 xio CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 pdsrc vb bench_io
 xdut RF CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 VDD 0 demod
 
+* 5 ns maximum step, ten points a carrier period, and the KLU solver
+.param tstep = 5n
+.options klu
+
+* end 0.5 us after the thirteenth gap starts, which closes the averaged window
 .save i(vsense) v(envsrc) v(clk) v(vb)
+.tran {tstep} {tmod + 12*tshort + 0.5u} 0 {tstep}
 .control
+run
+rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-
-* average the second half of a steady run
-tran 2n 40u 0 2n
-wrdata active.dat i(vsense)
-
-* run thirteen gaps, of which the last eight symbols are averaged
-alterparam tmod = 60u
-reset
-tran 2n 135.5u 0 2n
-wrdata active_modulated.dat v(envsrc) v(clk) v(vb) i(vsense)
+wrdata active.dat v(envsrc) v(clk) v(vb) i(vsense)
 .endc
 .end

@@ -22,6 +22,8 @@ TRIM_TARGET_US = 9.0
 TRIM_CODE_FILE = "benches/trim_code.inc"
 MODULATED_SKIP = 4
 MODULATED_SYMBOLS = 8
+STEADY_BEGIN_US = 20.0
+STEADY_END_US = 40.0
 STARTUP_CHARGE_US = 60.0
 STEP_V = 0.1
 OFFSET_FIGURES = ("low_cm_mv", "mid_cm_mv", "high_cm_mv")
@@ -383,6 +385,15 @@ def supply_charge(time, current, source, supply_start, span_us):
     return mean(time, current, time[0], end) * (end - time[0]) * 1e9
 
 
+def steady_current(time, envelope, current):
+    """Average supply current from STEADY_BEGIN_US to STEADY_END_US, before the first gap."""
+    begin, end = STEADY_BEGIN_US * 1e-6, STEADY_END_US * 1e-6
+    starts = gap_starts(time, envelope)
+    if len(starts) and starts[0] < end:
+        raise MeasureError(f"a gap starts at {starts[0] * 1e6:.3f} us, inside the steady window")
+    return mean(time, current, begin, end)
+
+
 def modulated_current(time, envelope, clk, supply, current):
     """Average supply current in uA over settled short symbols, and the symbols averaged.
 
@@ -465,11 +476,13 @@ def run(bench, folder):
         figures = startup(time, envelope, clk, data, supply, source, powerdown, 1.4)
         figures["peak_supply_ua"] = float(np.max(current)) * 1e6
         figures["charge_nc"] = supply_charge(time, current, source, 1.4, STARTUP_CHARGE_US)
-    elif bench in ("active", "powerdown"):
+    elif bench == "active":
+        time, envelope, current = load(path, "v(envsrc)", "i(vsense)")
+        figures = {"supply_ua": steady_current(time, envelope, current) * 1e6}
+    elif bench == "powerdown":
         time, current = load(path, "i(vsense)")
         span = time[-1] - time[0]
-        average = mean(time, current, time[-1] - 0.5 * span, time[-1])
-        figures = {"supply_ua": average * 1e6} if bench == "active" else {"supply_na": average * 1e9}
+        figures = {"supply_na": mean(time, current, time[-1] - 0.5 * span, time[-1]) * 1e9}
     elif bench == "bias":
         names = ("i(vsense_det)", "i(vsense_slc)", "i(vsense_int)", "i(vsense_dsc)")
         time, source, powerdown, *currents = load(path, "v(vsrc)", "v(pdsrc)", *names)
@@ -502,7 +515,7 @@ def run(bench, folder):
             times.append(decision_time(time, clk, decision, supply))
         figures = trim(times, committed_code(TRIM_CODE_FILE))
     elif bench == "modulated":
-        path = os.path.join(folder, "active_modulated.dat")
+        path = os.path.join(folder, "active.dat")
         time, envelope, clk, supply, current = load(path, "v(envsrc)", "v(clk)", "v(vb)", "i(vsense)")
         figures = modulated_current(time, envelope, clk, supply, current)
     elif bench == "sweep_slicer_cm":

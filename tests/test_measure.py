@@ -285,13 +285,34 @@ def write_data(folder, name, header, rows):
     return path
 
 
-def test_active_average(tmp_path):
-    time = np.arange(0, 40e-6, 10e-9)
+def steady_traces(first_gap=60e-6):
+    """Carrier with a 0.5 uA mean from 20 to 40 us, 5 uA before and 3 uA after."""
+    time = np.arange(0, first_gap + 10e-6, 10e-9)
+    envelope = envelope_of(time, [first_gap])
     current = 0.5e-6 + 0.2e-6 * np.sin(2 * np.pi * 20e6 * time)
-    current[time < 10e-6] = 5e-6
-    write_data(tmp_path, "active.dat", ["time", "i(vsense)"], zip(time, current))
+    current[time < 20e-6] = 5e-6
+    current[time > 40e-6] = 3e-6
+    return time, envelope, current
+
+
+@pytest.mark.parametrize("first_gap", [40e-6, 60e-6])
+def test_active_average(tmp_path, first_gap):
+    time, envelope, current = steady_traces(first_gap)
+    write_data(tmp_path, "active.dat", ["time", "v(envsrc)", "i(vsense)"], zip(time, envelope, current))
     figures = measure.run("active", str(tmp_path))
     assert figures["supply_ua"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_active_gap_inside_the_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.steady_current(*steady_traces(30e-6))
+
+
+def test_active_short_run_fails():
+    time, envelope, current = steady_traces()
+    keep = time < 35e-6
+    with pytest.raises(measure.MeasureError):
+        measure.steady_current(time[keep], envelope[keep], current[keep])
 
 
 def test_powerdown_in_nanoamperes(tmp_path):

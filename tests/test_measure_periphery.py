@@ -194,7 +194,7 @@ def test_missing_file_fails(tmp_path, bench):
 
 
 @pytest.mark.parametrize("case", ["garbled.dat", "no_time_header.dat", "missing_column.dat", "not_a_number.dat"])
-@pytest.mark.parametrize("bench, name", [("modulated", "active_modulated.dat"),
+@pytest.mark.parametrize("bench, name", [("modulated", "active.dat"),
                                          ("sweep_slicer_cm", "sweep_slicer_cm.dat"),
                                          ("sweep_mux_ron", "sweep_mux_ron.dat")])
 def test_bad_input_fails(tmp_path, case, bench, name):
