@@ -27,10 +27,20 @@ vpdsrc pdsrc 0 0
 xio CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 pdsrc vb bench_io
 xdut RF CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 VDD 0 demod
 
+* 5.5 ns maximum step and the KLU solver
+* The step must not divide the 50 ns carrier period. At 5 ns every period is sampled at the
+* same phases, the carrier's peaks can fall between points, and the delay moved by 11 ns at
+* ff_hot. KLU can settle the discriminator's output latch with DATA high at the operating
+* point, and the first gap's DATA is not judged.
+.param tstep = 5.5n
+.options klu
+
+* end 2 us after the last gap starts, when its edge window closes
 .save v(envsrc) v(clk) v(data) v(vb)
-.tran 2n 140.5u 0 2n
+.tran {tstep} {t0 + 10*tshort + 2*tlong + 2u} 0 {tstep}
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
