@@ -25,8 +25,8 @@ vpdsrc pdsrc 0 0
 xio CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 pdsrc vb bench_io
 xdut RF CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 VDD 0 demod
 
-* 5 ns maximum step, ten points a carrier period, and the KLU solver
-.param tstep = 5n
+* 5.5 ns maximum step, which must not divide the carrier period (see the decode bench), and KLU
+.param tstep = 5.5n
 .options klu
 
 * end 0.5 us after the thirteenth gap starts, which closes the averaged window
