@@ -3,6 +3,7 @@
 
 * The integrator's 45 ns reset leaves RAMP's start, and so the decision time, about 0.1 us
 * out at the default tolerance. At 1e-5 the figures agree with a 2 ns step run within 10 ns.
+* The tolerance sets the step at every edge, so the maximum step only paces the idle spans.
 .options reltol=1e-5
 
 * 5 us supply ramp, since no operating point converges at every corner
@@ -37,8 +38,10 @@ xl3 DATA 0 0 vb vb y3 sky130_fd_sc_hd__inv_2
 xl4 DATA 0 0 vb vb y4 sky130_fd_sc_hd__inv_2
 
 * from the CLK rise to the comparator's first rise after the reset
+* The run ends 0.75 us past the 12.25 us end of the decision window. A later decision gives
+* no figure, which fails the row.
 .save v(clk) v(xdsc.comparator_output) v(ramp) v(ith) v(hold)
-.tran 10n {tclk + 16u} 0 20n
+.tran 10n {tclk + 13u} 0 200n
 .meas tran decision_s TRIG v(clk) VAL={vdd/2} RISE=1 TARG v(xdsc.comparator_output) VAL={vdd/2} RISE=1 TD={tclk + 0.5u}
 .meas tran decision_us PARAM='decision_s*1e6'
 .meas tran threshold_v FIND v(ith) AT={tclk}
