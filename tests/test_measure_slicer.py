@@ -10,26 +10,26 @@ import measure
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 VDD = 1.5
-STEP_AT = 98e-6
+STEP_AT = 86e-6
 NAMES = ["time", "v(inp)", "v(inn)", "v(out)", "v(vb)", "v(stepmark)"]
 
 
 def slicer_traces(low_mv, mid_mv, high_mv, delay_us=0.25, lag=0.3e-6, rising=True):
     """The offset bench stimulus with an ideal slicer of known trip points and step delay."""
-    time = np.arange(0, 101e-6, 5e-9)
+    time = np.arange(0, 87.5e-6, 5e-9)
     levels = (0.1, VDD / 2, VDD - 0.1)
-    inn = np.interp(time, [0, 28e-6, 30e-6, 58e-6, 60e-6, 88e-6, 90e-6],
+    inn = np.interp(time, [0, 24e-6, 26e-6, 50e-6, 52e-6, 76e-6, 78e-6],
                     [levels[0], levels[0], levels[1], levels[1], levels[2], levels[2], levels[0]])
-    ramp = [0.03, 0.03, -0.09, 0.03]
-    shape = np.interp(time, [0, 4e-6, 16e-6, 28e-6, 30e-6, 34e-6, 46e-6, 58e-6, 60e-6, 64e-6, 76e-6, 88e-6,
-                             90e-6, 92e-6, STEP_AT, STEP_AT + 10e-9],
+    ramp = [0.03, 0.03, -0.08, 0.03]
+    shape = np.interp(time, [0, 2e-6, 13e-6, 24e-6, 26e-6, 28e-6, 39e-6, 50e-6, 52e-6, 54e-6, 65e-6, 76e-6,
+                             78e-6, 80e-6, STEP_AT, STEP_AT + 10e-9],
                       ramp[:3] + [0.03, 0.03] + ramp[1:3] + [0.03, 0.03] + ramp[1:3] + [0.03, 0.03, 0.0, 0.0, -0.1])
     inp = inn + shape
-    trip = np.select([time < 29e-6, time < 59e-6], [-low_mv, -mid_mv], -high_mv) * 1e-3
-    trip[time > 89e-6] = -low_mv * 1e-3
+    trip = np.select([time < 25e-6, time < 51e-6], [-low_mv, -mid_mv], -high_mv) * 1e-3
+    trip[time > 77e-6] = -low_mv * 1e-3
     delayed = np.interp(time - lag, time, shape - trip)
     out = np.where(delayed < 0, VDD, 0.0)
-    step = time >= 97e-6
+    step = time >= STEP_AT - 1e-6
     edge = STEP_AT + 5e-9 + delay_us * 1e-6
     level = time >= edge if rising else time < edge
     out[step] = np.where(level[step], VDD, 0.0)
