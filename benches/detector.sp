@@ -11,7 +11,10 @@ vsrc VDD 0 {vdd}
 vpd PD 0 0
 
 * one gap after the bias lines and the envelope have settled
-.param tgap = 9u
+* The envelope overshoots at the start and settles within 5 us at 0.3 V peak. At 0.8 V peak
+* and ss_cold it is still falling at 6 us, so every larger amplitude waits 9 us.
+.param tgap = {vpk < 0.35 ? 6u : 9u}
+.csparam tstop = {tgap + 2.1u}
 benv envsrc 0 v = 1 - gap(time - tgap)
 
 * one bias for both detectors, whose HOLD inputs are tied low so they run once IB is up
@@ -56,15 +59,18 @@ alterparam a869 = $aguessed
 reset
 
 * match the 869 MHz pad peak to the 20 MHz one under full carrier
-tran 20p 3u 0 20p
-meas tran peak20 max v(pad20) from=2.5u to=3u
-meas tran peak869 max v(pad869) from=2.5u to=3u
+* Take the peaks at 1.5 to 2 us. Their ratio there is within 0.04% of its value at 3 us at
+* ss_cold and 0.8 V peak, where the envelope settles slowest.
+tran 20p 2u 0 20p
+meas tran peak20 max v(pad20) from=1.5u to=2u
+meas tran peak869 max v(pad869) from=1.5u to=2u
 let asource = $aguessed*peak20/peak869
 alterparam a869 = $&asource
 reset
 
-* gap run
-tran 20p 11.2u 0 20p
+* gap run, to 2.1 us after the gap
+tran 20p $&tstop 0 20p
+rusage time
 wrdata detector.dat v(envsrc) v(env20) v(env869) v(pad20) v(pad869)
 .endc
 .end

@@ -24,6 +24,7 @@ MODULATED_SKIP = 4
 MODULATED_SYMBOLS = 8
 STARTUP_CHARGE_US = 60.0
 STEP_V = 0.1
+PAD_MATCH = 0.01
 OFFSET_FIGURES = ("low_cm_mv", "mid_cm_mv", "high_cm_mv")
 
 
@@ -484,6 +485,11 @@ def run(bench, folder):
         before = (time >= gap - 1e-6) & (time < gap)
         figures["pad_peak_20_v"] = float(np.max(np.abs(pad_low[before])))
         figures["pad_peak_869_v"] = float(np.max(np.abs(pad_high[before])))
+
+        # Reject an amplitude match that did not take
+        mismatch = figures["pad_peak_869_v"] / figures["pad_peak_20_v"] - 1
+        if not abs(mismatch) < PAD_MATCH:
+            raise MeasureError(f"the 869 MHz pad peak is {100 * mismatch:+.2f}% off the 20 MHz one")
     elif bench == "offset":
         time, inp, inn, out, supply, mark = load(path, "v(inp)", "v(inn)", "v(out)", "v(vb)", "v(stepmark)")
         ramps = mark < 0.5

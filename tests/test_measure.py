@@ -226,6 +226,29 @@ def test_bias_still_drifting_at_the_end():
     assert measure.bias_startup(time, [drifting], source, powerdown, 1.4) == measure.NO_EDGE
 
 
+def detector_run(folder, pad_scale):
+    time, low, high, envelope = detector_traces(1.0)
+    pad = 0.3 * envelope * np.sin(2 * np.pi * 20e6 * time)
+    names = ["time", "v(envsrc)", "v(env20)", "v(env869)", "v(pad20)", "v(pad869)"]
+    write_data(folder, "detector.dat", names, zip(time, envelope, low, high, pad, pad_scale * pad))
+
+
+def test_detector_pads_matched(tmp_path):
+    print("pads at the same peak")
+    detector_run(tmp_path, 1.002)
+    figures = measure.run("detector", str(tmp_path))
+    assert figures["pad_peak_20_v"] == pytest.approx(0.3, abs=0.002)
+    assert figures["pad_peak_869_v"] == pytest.approx(0.3006, abs=0.002)
+
+
+@pytest.mark.parametrize("pad_scale", [1.02, 0.98])
+def test_detector_unmatched_pads_fail(tmp_path, pad_scale):
+    print(f"869 MHz pad at {pad_scale} of the 20 MHz one")
+    detector_run(tmp_path, pad_scale)
+    with pytest.raises(measure.MeasureError):
+        measure.run("detector", str(tmp_path))
+
+
 def detector_traces(scale, ripple=0.0):
     time = np.arange(0, 11e-6, 1e-9)
     envelope = envelope_of(time, [8e-6])
