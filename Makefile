@@ -16,12 +16,12 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Decode the four-symbol pattern at typical and list the symbols
-demo: setup
+demo: layout
 	$(SIGNOFF) sim $(CONFIG) decode --corner tt --at vpk=$(VPK)
 	$(PYTHON) benches/measure.py symbols build/signoff/demod.sim.decode/spec/decode/tt_vpk_$(VPK)
 
 # One bench at one corner while designing
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Draw the core cells into build/layout, with their pictures in doc/
@@ -29,7 +29,7 @@ layout: setup
 	$(PYTHON) layout/draw.py
 
 # Plan-review sweeps at the slow corner, outside CI
-sweeps: setup
+sweeps: layout
 	$(SIGNOFF) sim $(CONFIG) sweep_slicer_cm --corner ss_cold -j 2
 	$(SIGNOFF) sim $(CONFIG) sweep_mux_ron --corner ss_cold -j 2
 
