@@ -1068,3 +1068,152 @@ Detector pad peak 40% low
    run at the operating point (0.82 pF with the 0.8 pF stand-in), resonates the antenna with
    it, and scales the source once from a short run at full carrier so that both pads reach
    the same peak.
+
+Bench cost on the extracted core
+   A clean-clone ``.ci/run`` of commit d9f1b31 took 683 CPU-minutes on an 8-core machine
+   and ended SIGNOFF FAIL there, because a ``startup`` run passed signoff's 30-minute
+   time-out. The channel benches ran at a 2 ns maximum step, and the sampled benches paced
+   their idle spans with small steps. Every bench was shortened without changing what its
+   rows ask for, and each new figure was compared with the old one at every corner. The
+   CPU times below are single runs of the old and new decks on this machine (one thread a
+   run, 8 cores, other runs beside them), except where a line says otherwise.
+
+   .. table:: CPU time a run, old against new deck, on this machine
+
+      ==========  ======  ==================  ==================  =========
+      bench       runs    old (s, one run)    new (s, one run)    ratio
+      ==========  ======  ==================  ==================  =========
+      decode      15      824 (tt, 0.3 V)     271 (tt, 0.3 V)     3.0
+      startup     6       1317 (tt, 0.3 V)    333 (tt, 0.3 V)     4.0
+      active      6       about 1030          204 to 286          about 4.2
+      decision    180     22 to 24 (tt)       10 to 12 (tt)       2.0
+      offset      90      11 to 14 (tt)       5.7 to 5.8 (tt)     2.1
+      slicer      90      8.6 to 11.6 (tt)    3.6 to 3.7 (tt)     2.7
+      detector    6       see below           491 to 1097         1.08 to 1.41
+      ==========  ======  ==================  ==================  =========
+
+   The old ``active`` time is estimated from the old ``decode`` run's cost a microsecond
+   (175.5 us of simulated time), and the detector's ratio is the ratio of simulated time
+   at the same 20 ps step, because no old detector run was timed alone.
+
+Channel benches at a 5.5 ns step
+   ``decode`` and ``active`` run at a 5.5 ns maximum step with the KLU solver. The step
+   must not divide the 50 ns carrier period. At 5 ns every period is sampled at the same
+   phases, the carrier's peaks can fall between points, and the gap-to-edge delay at ff_hot
+   and 0.3 V peak moved by 11 ns. At 5.5 ns it matches a 4 ns run within 0.3 ns at ff_hot,
+   and every delay of the table below is within 7.4 ns of the 2 ns runs. With KLU the
+   operating point can leave DATA high, which only the first gap sees, and that gap's DATA
+   is not judged. ``decode`` ends 2 us after its last gap starts. ``active`` is one
+   transient now. Up to its first gap at 60 us it is the former steady run from the same
+   operating point, so ``supply_ua`` is read from 20 to 40 us of it, and the run ends
+   0.5 us after the thirteenth gap starts.
+
+   ``decode`` keeps its 50 us of steady carrier. REF starts near 0 V at the operating
+   point, and with the slicer's INN load on C_avg it is still rising at the ninth gap. A
+   copy of the deck that starts REF at the steady envelope reads a delay 8 ns shorter at
+   tt (0.907 against 0.915 us at 2 ns) and 154 ns shorter at the first gap, so the row
+   ``delay`` as built includes REF's start-up and the bench was not shortened there. An
+   initial condition on every node of R_avg also pulled ENV up at the operating point and
+   gave a false CLK edge at ss_cold, so a settled start needs an initial condition on REF
+   alone.
+
+Start-up bench in a shorter window
+   Each stimulus keeps the first five gaps of its burst at their old times (22.4, 34.9,
+   47.4, 59.9 and 66.15 us after it), and its window closes 4 us after the fifth starts.
+   The latest first edge that meets the 60 us row, at the 47.4 us gap, is still followed by
+   a long and a short symbol, so DATA is checked at both levels, and a circuit that misses
+   that gap still reads its first edge after 60 us. The rise of a window's last gap never
+   counts as the first correct edge, because no DATA follows it. Power-down is raised as
+   the supply window closes and held 30 us. A 10 us hold does not power the chip down at
+   ff_hot, where the first long symbols after release then read short (``pd_us`` 60.4 us
+   at 0.8 V peak), and holds of 30, 50 and 100 us give 47.91 us. The run is 176 us at a
+   5 ns maximum step with KLU. Against a 2 ns step on the same deck the start-up figures
+   move by less than 0.02 us at tt, ss_cold and ff_hot and the charge by less than 0.4%.
+   The supply peak, a spike under 10 ns at the HOLD edges, reads 0.6 to 1.4% lower,
+   because its sampled value depends on the time grid, and it also moves with the hold
+   (988, 1057, 1040 and 1079 uA after 10, 30, 50 and 100 us at ff_hot and 0.8 V peak). A
+   10 ns step met the rows in 160 to 215 s a run but moved the peak by -2.6 to +8%.
+
+Sampled benches at coarser idle steps
+   ``decision`` runs at reltol = 1e-5, where the solver sets the step at every edge, so its
+   20 ns maximum step only paced the idle spans. It now takes up to 200 ns and ends 13 us
+   after the CLK rise, 0.75 us past the end of the decision window. The CLK rise stays at
+   60 us, because the mirrors are still settling then (see the note on currents still settling after the boost), and an
+   earlier rise moves the decision time. The nominal decision time moves by at most 0.8 ns
+   at the six corners, and ten samples at ff_cold move by at most 0.53 ns (sigma over mean
+   2.015% old, 2.018% new).
+
+   The offset sweep holds each common mode for 2 us, ramps to 80 mV below INN and back at
+   the old 10 mV/us, and ends 1.5 us after the step (87.5 us against 101 us). It runs at
+   reltol = 1e-5 with a 100 ns maximum step. At the default tolerance the old 20 ns step
+   put the output edge on a 20 ns grid, so the old delays were quantized to 20 ns, and the
+   trips read up to 0.1 mV low. Ten samples at ss_cold move by at most 0.1 mV in each trip
+   and by up to 17 ns in delay (mean +7 ns), and the new figures agree with a 10 ns step
+   run at the same tolerance within 0.3 ns and 0.01 mV.
+
+   The detector matches the pad peaks over 1.5 to 2 us of a 2 us run instead of 2.5 to
+   3 us of a 3 us one. The gap comes at 6 us at 0.3 V peak, where the envelope has settled
+   by 5 us, and stays at 9 us at larger amplitudes, because at 0.8 V peak and ss_cold the
+   envelope is still falling from its start-up overshoot at 6 us. The measurement fails if
+   the two pad peaks before the gap differ by 1% or more. The 20 ps step is unchanged.
+
+Figures before and after the cut
+   The old column comes from the clean-clone run of commit d9f1b31 (decode at tt and
+   ss_cold, and the crossings, before that run was stopped to free the cores), from single
+   ``signoff sim`` runs of the old decks where named, and otherwise from run D, which the
+   clean-clone run of d9f1b31 reproduced wherever it got to. The new column is run E, the
+   clean-clone ``.ci/run`` of commit e4a8375. Figures are tt / ss_cold / ff_hot, on the
+   extracted slicer, integrator and discriminator.
+
+   ===============================================  ==============================  ==============================
+   figure                                           old                             new (run E)
+   ===============================================  ==============================  ==============================
+   decode errors, 0.2 to 0.8 V peak                 0 everywhere                    0 everywhere
+   delay at 0.3 V peak (us)                         0.9155 / 0.9629 / 0.885         0.9177 / 0.9604 / 0.8817
+   startup_supply at 0.3 V peak (us)                22.98 / 48.2 / 22.9             22.97 / 48.15 / 22.94
+   startup_supply at 0.8 V peak (us)                23.1 / 48.1 / 23.0              23.12 / 48.02 / 22.94
+   startup_pd at 0.3 V peak (us)                    22.97 / 48.2 / 48.0             22.96 / 48.15 / 48.03
+   startup_pd at 0.8 V peak (us)                    22.9 / 48.0 / 47.9              22.91 / 47.95 / 47.91
+   active supply_ua at 0.3 / 0.8 V peak, tt         0.411 / 0.436                   0.4111 / 0.4369
+   modulated_ua at 0.3 V peak                       0.560 / 0.490 / 0.799           0.5606 / 0.4902 / 0.7987
+   modulated_ua at 0.8 V peak                       0.586 / 0.508 / 0.823           0.5866 / 0.5083 / 0.8243
+   pd_current at ff_hot (nA)                        3.54                            3.54
+   bias_startup (us)                                15.2 / 15.9 / 7.8               15.23 / 15.85 / 7.79
+   detector_match at 0.3 V peak (%)                 2.77 / 2.27 / 5.11              2.76 / 2.29 / 5.09
+   detector_match at 0.8 V peak (%)                 run D worst 2.77 / 2.43 / --    2.24 / 2.44 / 2.30
+   trim_decision at code 5 (us)                     9.05                            9.047
+   offset sigma at 0.1 V, tt, 30 samples (mV)       4.29                            4.27
+   offset sigma at VDD - 0.1 V, tt (mV)             4.09                            4.09
+   built-in offset less 3 sigma, worst (mV)         9.78 (ss_cold, 0.1 V)           9.82 (ss_cold, 0.1 V)
+   slicer_delay, worst of 30 samples (us)           0.543 / 0.631 / 0.550           0.544 / 0.631 / 0.560
+   decision_spread, mean less / plus 3 sigma (us)   8.95-9.77 / 10.20-11.40 /       8.95-9.78 / 10.20-11.40 /
+                                                    7.49-8.09                       7.49-8.09
+   decision_sigma (%)                               1.46 / 1.85 / 1.29              1.46 / 1.85 / 1.29
+   decision_spread at rc_high_hot, ss_hot,          12.086 / 11.870 / 6.811         12.087 / 11.871 / 6.811
+   ff_cold (us, the binding end)
+   decision_sigma at the crossings (%)              1.183 / 1.163 / 2.040           1.184 / 1.164 / 2.043
+   slicer_offset_sigma, slicer alone (mV)           5.44 / 6.54 / 5.25              5.43 / 6.52 / 5.25
+   reset_pulse, comparator_delay (us)               unchanged benches               0.045 / 0.069 / 0.020,
+                                                                                    2.37 / 2.59 / 2.34
+   ===============================================  ==============================  ==============================
+
+   Every figure of a row moved by less than its resolution: at most 2.5 ns of delay at
+   0.3 V peak (7.4 ns at 0.45 and 0.8 V peak at ss_cold), 0.1 us of start-up, 1.5 ns of
+   decision time and 0.5% of supply current. The delays of ``slicer_delay`` moved by up to
+   17 ns a sample at ss_cold, because the old bench read the output edge on a 20 ns grid.
+   The supply peak of the start-up bench, which no row judges, moved by up to 2% (see the
+   start-up note).
+
+Whole run
+   Run E, the clean-clone ``.ci/run`` of commit e4a8375 with an empty HOME on 8 cores,
+   exited 0 after 39.5 minutes with 269 CPU-minutes (16,161 s) of user time, of which
+   about 247 CPU-minutes were ngspice. The old decks' single runs on this machine, times
+   their counts, give an estimated 660 CPU-minutes for the old tree (the clean-clone run of
+   d9f1b31 here was stopped before it finished, and on another machine it took 683). The
+   cut is therefore to about 0.41 of the old CPU time, short of a third. The ``detector``
+   runs, 491 to 1130 s of CPU each, are now the longest and 30% of the whole, and the
+   ``startup`` runs (up to 385 s) are also over 5 minutes. Runs under 8-way load take about
+   40% more CPU time than alone (the ``make demo`` decode run took 173 s alone against 251 s
+   inside the sign-off). The detector's 20 ps step and its lead-in at 0.8 V peak, and a
+   settled start for ``decode``, are the levers left, and both change what the bench
+   measures, so each needs its figures compared at every corner first.

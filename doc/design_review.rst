@@ -296,3 +296,76 @@ Review of the revised plan
      - The array sits in the integrator and I_t leaves on ITH. RAMP and ITH keep 10 fF
        each of estimated wire in cells/demod.spice.
      - ``decision`` and ``trim`` on the extracted cells, as above.
+
+Review of the drawn core
+------------------------
+
+The channel with the slicer, integrator and discriminator drawn and extracted (commit
+d9f1b31) was run again from a clean clone, its netlists were read by a reviewer who had no
+part in them, and channel runs were made that the benches do not contain. Run E is the
+clean-clone ``.ci/run`` of commit e4a8375, the first with the shortened benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run, and its state
+   * - E1
+     - Gap-to-edge delay over mismatch: eight fixed-seed samples of ``decode`` at ss_cold and
+       0.3 V peak read 0.789 to 1.214 us (mean 1.002 us, sigma 0.130 us), so half of the
+       parts miss the 1 us row.
+     - serious
+     - None yet.
+     - Open (``delay_mismatch`` in signoff/pending); the ``gapdelay`` bench and the
+       ``delay_spread`` row are not built.
+   * - E2
+     - The sign-off did not fit its machine: 683 CPU-minutes, and a ``startup`` run past
+       signoff's 30-minute time-out, so SIGNOFF FAIL.
+     - serious
+     - Every bench shortened or stepped more coarsely with its figures compared at every
+       corner (design notes, bench cost on the extracted core).
+     - Run E: ``.ci/run`` exited 0 after 39.5 minutes on 8 cores, with 269 CPU-minutes of user time against an estimated 660 before (0.41), the longest run a ```detector``` run of about 19 CPU-minutes, and every figure within its resolution of the old one. Not met in full: the whole run is not down to a third, and
+       ``startup`` and ``detector`` runs are over 5 minutes here (``bench_cost`` in
+       signoff/pending).
+   * - E3
+     - ``modulated_current`` 0.823 uA at ff_hot and 0.8 V peak, and a 5.7 fF clock kick on
+       RAMP that the trim code rests on.
+     - serious
+     - None yet.
+     - Open (``modulated_current`` and ``ramp_clock_kick`` in signoff/pending); run E reads
+       0.824 uA at ff_hot and 0.8 V peak.
+   * - E4
+     - Slicer fold out of saturation at ss_cold and at ff, 1.4 V, 70 C.
+     - moderate
+     - None yet.
+     - Open (``slicer_headroom``).
+   * - E5
+     - The discriminator's XM2 near triode at ff_hot, against its comment.
+     - minor
+     - None yet.
+     - Open (``discrim_xm2_comment``).
+   * - E6
+     - Two floor-plan schemes and two netlist readers in layout/.
+     - minor
+     - None yet.
+     - Open (``floorplan_scheme``).
+   * - E7
+     - The discriminator is mostly empty space; 109,839 um2 for the three cells.
+     - minor
+     - None yet.
+     - Open (``core_area``).
+   * - E8
+     - No figure of the slicer's noise against its built-in offset margin.
+     - minor
+     - None yet.
+     - Open (``slicer_noise``).
+   * - E9
+     - ``make demo`` failed on a fresh clone, because it did not draw the layout first.
+     - moderate
+     - ``demo``, ``sim`` and ``sweeps`` draw the layout first, and ``.ci/run`` runs
+       ``make demo`` after the tests.
+     - Run E: ``make demo`` decoded the pattern from the fresh clone (173 s of ngspice CPU time, 0 errors, delay 0.918 us at tt and 0.3 V peak).

@@ -20,11 +20,9 @@ RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buff
 Every block is a transistor schematic. The slicer, the integrator and the discriminator are
 also drawn by `layout/draw.py` and pass the kit's DRC (KLayout and Magic) and LVS. The
 channel rows simulate these three cells extracted from their layouts (capacitance), with
-`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run D, the whole
-`make signoff` run of every configuration on commit 0346396 (2026-12-23, about 41 minutes on
-8 cores, two of them busy with another simulation), except `modulated_current`, which comes
-from `signoff sim signoff/demod.toml active` at each corner on the same circuit after its
-bench was made to start the gaps from a settled REF (see the design notes). `signoff` labels
+`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run E, the
+clean-clone `.ci/run` of commit e4a8375 (2026-12-23), the first with the shortened benches
+described in the design notes. `signoff` labels
 its channel rows "on the schematic" although the drawn cells were extracted; that is listed
 as a tool item in `signoff/pending`.
 
@@ -32,15 +30,15 @@ as a tool item in `signoff/pending`.
 |---|---|---|---|---|
 | decoding errors at tt, 0.3 to 0.8 V peak (`decode_tt`) | 0 | 0 | channel | yes |
 | decoding errors, every corner, 0.3 to 0.8 V peak (`decode`) | 0 | 0 | channel | yes |
-| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.915 / 0.963 / 0.885 us | channel | yes |
-| first correct edge after the supply ramp (`startup_supply`) | 60 us | 23.0 / 48.2 / 22.9 us at 0.3 V peak, 23.1 / 48.1 / 23.0 us at 0.8 V peak | channel | yes |
-| first correct edge after PD release (`startup_pd`) | 60 us | 23.0 / 48.2 / 48.0 us at 0.3 V peak, 22.9 / 48.0 / 47.9 us at 0.8 V peak | channel | yes |
-| slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 4.29 mV | slicer extracted, tt | yes |
+| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.918 / 0.960 / 0.882 us | channel | yes |
+| first correct edge after the supply ramp (`startup_supply`) | 60 us | 22.97 / 48.15 / 22.94 us at 0.3 V peak, 23.12 / 48.02 / 22.94 us at 0.8 V peak | channel | yes |
+| first correct edge after PD release (`startup_pd`) | 60 us | 22.96 / 48.15 / 48.03 us at 0.3 V peak, 22.91 / 47.95 / 47.91 us at 0.8 V peak | channel | yes |
+| slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 4.27 mV | slicer extracted, tt | yes |
 | slicer offset sigma at VDD - 0.1 V (`offset_high_cm`) | 8 mV | 4.09 mV | slicer extracted, tt | yes |
-| active current (`active_current`) | 0.8 uA | 0.411 / 0.436 uA at 0.3 / 0.8 V peak | channel, tt | yes |
+| active current (`active_current`) | 0.8 uA | 0.411 / 0.437 uA at 0.3 / 0.8 V peak | channel, tt | yes |
 | power-down current (`pd_current`) | 20 nA | 3.54 nA | channel, ff_hot | yes |
 | bias start-up (`bias_startup`) | 20 us | 15.2 / 15.9 / 7.8 us | bias with the extracted integrator and discriminator | yes |
-| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.77 / 2.43 / 5.11% | schematic, worst amplitude | yes |
+| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.76 / 2.44 / 5.09% | schematic, worst amplitude | yes |
 | decision time at the committed code 5 (`trim_decision`) | 9.0 to 9.8 us | 9.05 us | extracted integ and discrim, tt | yes |
 | model delay against the transistors (`model_delay`) | 15% | not built | | open |
 | test-mode logic bench, reset test and flow | | not built | | open |
@@ -50,15 +48,20 @@ The project's own rows:
 
 | figure | limit | value | netlist | met |
 |---|---|---|---|---|
-| offset sigma at 0.1 V, VDD/2 and VDD - 0.1 V, every corner | 8 mV | at most 5.29 mV (ff_hot, VDD - 0.1 V) | slicer extracted | yes |
-| built-in offset less 3 sigma, same points | at least 8 mV | at least 9.78 mV (ss_cold, 0.1 V) | slicer extracted | yes |
-| slicer delay for a 100 mV pull, every sample (`slicer_delay`) | 0.35 us | up to 0.543 / 0.631 / 0.550 us | slicer extracted | no, open |
-| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | 0.560 to 0.586 / 0.490 to 0.508 / 0.799 to 0.823 uA | channel | no at ff_hot and 0.8 V peak, open |
+| offset sigma at 0.1 V, VDD/2 and VDD - 0.1 V, every corner | 8 mV | at most 5.28 mV (ss_cold, 0.1 V) | slicer extracted | yes |
+| built-in offset less 3 sigma, same points | at least 8 mV | at least 9.82 mV (ss_cold, 0.1 V) | slicer extracted | yes |
+| slicer delay for a 100 mV pull, every sample (`slicer_delay`) | 0.35 us | up to 0.544 / 0.631 / 0.560 us | slicer extracted | no, open |
+| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | 0.561 to 0.587 / 0.490 to 0.508 / 0.799 to 0.824 uA | channel | no at ff_hot and 0.8 V peak, open |
 | decision time, mean plus and minus 3 sigma (`decision_spread`) | 6.5 to 12.25 us | 8.95 to 9.77 / 10.20 to 11.40 / 7.49 to 8.09 us; crossings 6.81 to 12.09 us | extracted integ and discrim | yes |
 | decision time sigma over its mean (`decision_sigma`) | 2.5% (1.7% at the crossings) | 1.46 / 1.85 / 1.29%; 1.18, 1.16 and 2.04% at rc_high_hot, ss_hot and ff_cold | extracted integ and discrim | no at ff_cold, open |
 | integrator reset pulse (`reset_pulse`) | 0.1 us | 0.045 / 0.069 / 0.020 us | integ extracted | yes |
 | comparator delay at a fixed ramp (`comparator_delay`) | 2.27 to 2.37 us | 2.37 / 2.59 / 2.34 us | discrim extracted | no, open |
-| slicer offset sigma at 0.1 V, its own configuration (`slicer_offset_sigma`) | 8 mV | 5.44 / 6.54 / 5.25 mV | slicer extracted | yes |
+| slicer offset sigma at 0.1 V, its own configuration (`slicer_offset_sigma`) | 8 mV | 5.43 / 6.52 / 5.25 mV | slicer extracted | yes |
+
+The delay row is met by the nominal part only. Eight fixed-seed mismatch samples of `decode`
+at ss_cold and 0.3 V peak, run in the review of the drawn core, read 0.789 to 1.214 us
+(mean 1.002 us, sigma 0.130 us), so about half of the parts miss 1 us there; this is open
+in `signoff/pending` as `delay_mismatch`.
 
 Three corner figures are given as tt / ss_cold / ff_hot. "Channel" means the whole `demod`
 with the slicer, integrator and discriminator extracted and the other blocks as schematics.
@@ -67,7 +70,7 @@ CI prints. The design notes (doc/design_notes.rst) give the block runs behind ea
 and doc/design_review.rst gives the test or run for each finding of the design review.
 
 The layouts are in doc/layout_slicer.png, doc/layout_integ.png and doc/layout_discrim.png.
-Their areas are 12,763, 32,606 and 64,470 um2 (run D).
+Their areas are 12,763, 32,606 and 64,470 um2 (run E).
 
 ## Set-up and use
 
@@ -81,6 +84,12 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS` is 
 |---|---|
 | `make demo` | installs the Python packages, decodes the four-symbol pattern at typical (0.3 V peak, change it with `VPK=0.8`) and lists each gap, its `CLK` rise and the decoded bit |
 | `make test` | installs the Python packages, runs the measurement tests, draws the core cells, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`make demo` draws the core cells and runs one `decode` run, about 3 minutes of CPU time.
+`make test` is what `.ci/run` calls, followed by `make demo`. In run E, on 8 cores, `.ci/run`
+took 39.5 minutes of wall time and 269 CPU-minutes (16,161 s) of user CPU time, and its longest ngspice run
+took about 19 minutes of CPU time (a `detector` run at 0.8 V peak). On a machine with 2 cores expect about half of the CPU time as wall
+time.
 
 While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make layout`
 draws the slicer, integrator and discriminator into build/layout, and `make sweeps` runs the
