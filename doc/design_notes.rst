@@ -1162,8 +1162,9 @@ Figures before and after the cut
    ss_cold, and the crossings, before that run was stopped to free the cores), from single
    ``signoff sim`` runs of the old decks where named, and otherwise from run D, which the
    clean-clone run of d9f1b31 reproduced wherever it got to. The new column is run E, the
-   clean-clone ``.ci/run`` of commit e4a8375. Figures are tt / ss_cold / ff_hot, on the
-   extracted slicer, integrator and discriminator.
+   clean-clone ``.ci/run`` of commit e4a8375. Figures are tt / ss_cold / ff_hot
+   (rc_high_hot / ss_hot / ff_cold for the crossings), on the extracted slicer, integrator
+   and discriminator.
 
    ===============================================  ==============================  ==============================
    figure                                           old                             new (run E)
@@ -1189,8 +1190,7 @@ Figures before and after the cut
    decision_spread, mean less / plus 3 sigma (us)   8.95-9.77 / 10.20-11.40 /       8.95-9.78 / 10.20-11.40 /
                                                     7.49-8.09                       7.49-8.09
    decision_sigma (%)                               1.46 / 1.85 / 1.29              1.46 / 1.85 / 1.29
-   decision_spread at rc_high_hot, ss_hot,          12.086 / 11.870 / 6.811         12.087 / 11.871 / 6.811
-   ff_cold (us, the binding end)
+   crossings decision_spread, binding end (us)      12.086 / 11.870 / 6.811         12.087 / 11.871 / 6.811
    decision_sigma at the crossings (%)              1.183 / 1.163 / 2.040           1.184 / 1.164 / 2.043
    slicer_offset_sigma, slicer alone (mV)           5.44 / 6.54 / 5.25              5.43 / 6.52 / 5.25
    reset_pulse, comparator_delay (us)               unchanged benches               0.045 / 0.069 / 0.020,
