@@ -27,12 +27,14 @@ vpdsrc pdsrc 0 0
 xio CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 pdsrc vb bench_io
 xdut RF CLK DATA PD TM TPAT TRIM0 TRIM1 TRIM2 VDD 0 demod
 
-* 5.5 ns maximum step and the KLU solver
+* 7 ns maximum step and the KLU solver
 * The step must not divide the 50 ns carrier period. At 5 ns every period is sampled at the
 * same phases, the carrier's peaks can fall between points, and the delay moved by 11 ns at
-* ff_hot. KLU can settle the discriminator's output latch with DATA high at the operating
-* point, and the first gap's DATA is not judged.
-.param tstep = 5.5n
+* ff_hot. At 7 ns the delay at 0.3 V peak is within 4.3 ns of a 2 ns run at tt, ss_cold
+* and ff_hot, in about 0.8 of the CPU time of a 5.5 ns step. KLU can settle the
+* discriminator's output latch with DATA high at the operating point, and the first gap's
+* DATA is not judged.
+.param tstep = 7n
 .options klu
 
 * end 2 us after the last gap starts, when its edge window closes

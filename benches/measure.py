@@ -186,28 +186,41 @@ def first_correct_edge(time, envelope, clk, data, supply, begin, end):
     return None
 
 
-def startup(time, envelope, clk, data, supply, source, powerdown, supply_start):
-    """Start-up figures, counted from the stimulus.
+def supply_startup(time, envelope, clk, data, supply, source, powerdown, supply_start):
+    """From the supply ramp source reaching supply_start to the first correct CLK rise, in us.
 
-    supply_us runs from the supply ramp source passing supply_start, pd_us from the power-down
-    source falling through half its swing, each to the first correct CLK rise after it.
+    Power-down must stay low through the run.
     """
     ramp = reaches(time, source, supply_start)
     if len(ramp) != 1:
         raise MeasureError(f"the supply source passes {supply_start} V {len(ramp)} times")
+    if np.max(powerdown) > 0.5 * supply_start:
+        raise MeasureError("power-down is raised in the supply ramp run")
+    edge = first_correct_edge(time, envelope, clk, data, supply, ramp[0], time[-1] + 1.0)
+    return NO_EDGE if edge is None else (edge - ramp[0]) * 1e6
+
+
+def release_startup(time, envelope, clk, data, supply, source, powerdown, supply_start):
+    """From power-down falling through half its swing to the first correct CLK rise, in us.
+
+    The supply source must be at supply_start from the start, and power-down high at the
+    start and falling once.
+    """
+    if np.min(source) < supply_start - 1e-6:
+        raise MeasureError(f"the supply source is below {supply_start} V in the power-down run")
     half = 0.5 * np.max(powerdown)
-    raised = crossings(time, powerdown, half, rising=True)
     released = crossings(time, powerdown, half, rising=False)
-    if len(raised) != 1 or len(released) != 1 or not ramp[0] < raised[0] < released[0]:
-        raise MeasureError("the power-down source must rise once after the ramp and fall once")
-    figures = {}
-    for name, stimulus, stop in (("supply_us", ramp[0], raised[0]), ("pd_us", released[0], time[-1] + 1.0)):
-        edge = first_correct_edge(time, envelope, clk, data, supply, stimulus, stop)
-        figures[name] = NO_EDGE if edge is None else (edge - stimulus) * 1e6
+    if not powerdown[0] > half or len(released) != 1 or len(crossings(time, powerdown, half, rising=True)):
+        raise MeasureError("power-down must be high at the start of its run and fall once")
+    edge = first_correct_edge(time, envelope, clk, data, supply, released[0], time[-1] + 1.0)
+    return NO_EDGE if edge is None else (edge - released[0]) * 1e6
+
+
+def clk_mid_us(time, clk, supply):
+    """Time in us that CLK spends between 10 and 90% of the supply."""
     low, high = 0.1 * supply[-1], 0.9 * supply[-1]
     middle = (clk > low) & (clk < high)
-    figures["clk_mid_us"] = float(np.sum(np.diff(time)[middle[:-1]])) * 1e6
-    return figures
+    return float(np.sum(np.diff(time)[middle[:-1]])) * 1e6
 
 
 def settle_time(time, current, begin, end):
@@ -473,11 +486,13 @@ def run(bench, folder):
             print("\n".join(symbols(time, envelope, clk, data, supply)))
         figures = decode(time, envelope, clk, data, supply)
     elif bench == "startup":
-        time, envelope, clk, data, supply, source, powerdown, current = load(
-            path, "v(envsrc)", "v(clk)", "v(data)", "v(vb)", "v(vsrc)", "v(pdsrc)", "i(vsense)")
-        figures = startup(time, envelope, clk, data, supply, source, powerdown, 1.4)
-        figures["peak_supply_ua"] = float(np.max(current)) * 1e6
-        figures["charge_nc"] = supply_charge(time, current, source, 1.4, STARTUP_CHARGE_US)
+        names = ("v(envsrc)", "v(clk)", "v(data)", "v(vb)", "v(vsrc)", "v(pdsrc)", "i(vsense)")
+        ramp = load(os.path.join(folder, "startup_supply.dat"), *names)
+        release = load(os.path.join(folder, "startup_pd.dat"), *names)
+        figures = {"supply_us": supply_startup(*ramp[:-1], 1.4), "pd_us": release_startup(*release[:-1], 1.4)}
+        figures["clk_mid_us"] = sum(clk_mid_us(run[0], run[2], run[4]) for run in (ramp, release))
+        figures["peak_supply_ua"] = max(float(np.max(run[-1])) for run in (ramp, release)) * 1e6
+        figures["charge_nc"] = supply_charge(ramp[0], ramp[-1], ramp[5], 1.4, STARTUP_CHARGE_US)
     elif bench == "active":
         time, envelope, current = load(path, "v(envsrc)", "i(vsense)")
         figures = {"supply_ua": steady_current(time, envelope, current) * 1e6}

@@ -108,84 +108,111 @@ START_BITS = [1, 1, 1, 0]
 START_WINDOW_US = 70.15
 
 
-def startup_traces(ready_us, release_ready_us=None, false_rise_us=None, stuck=False, supply=VDD, data_high=False):
-    """A circuit that gives correct edges 0.5 us after each gap once it is ready."""
-    t14 = 1e-6 + 5e-6 * 1.4 / supply
-    tpd = t14 + START_WINDOW_US * 1e-6
-    trel = tpd + 30e-6
-    time = np.arange(0, trel + START_WINDOW_US * 1e-6, STEP)
-    source = np.clip((time - 1e-6) / 5e-6, 0, 1) * supply
-    powerdown = np.where((time >= tpd) & (time < trel), VDD, 0.0)
-    starts = []
+def startup_run(stimulus, ready_us, stop, false_rise_us, stuck, data_high):
+    """CLK and DATA of a circuit that gives correct edges 0.5 us after each gap once it is ready."""
+    time = np.arange(0, stop, STEP)
+    starts = [stimulus + 1e-6 * offset for offset in START_OFFSETS_US]
     edges = []
     changes = []
-    for stimulus, ready in ((t14, ready_us), (trel, release_ready_us if release_ready_us is not None else ready_us)):
-        local = [stimulus + 1e-6 * offset for offset in START_OFFSETS_US]
-        starts += local
-        for index, g in enumerate(local):
-            if g - stimulus >= ready * 1e-6:
-                edges.append(g + 0.5e-6)
-                if index > 0:
-                    changes.append((g + 0.52e-6, START_BITS[index - 1]))
+    for index, g in enumerate(starts):
+        if g - stimulus >= ready_us * 1e-6:
+            edges.append(g + 0.5e-6)
+            if index > 0:
+                changes.append((g + 0.52e-6, START_BITS[index - 1]))
     if false_rise_us is not None:
-        edges.append(trel + false_rise_us * 1e-6)
+        edges.append(stimulus + false_rise_us * 1e-6)
     clk = np.full_like(time, VDD) if stuck else pulses(time, sorted(edges))
     data = np.full_like(time, VDD) if data_high else levels(time, changes)
-    return time, envelope_of(time, starts), clk, data, np.full_like(time, VDD), source, powerdown
+    return time, envelope_of(time, starts), clk, data, np.full_like(time, VDD)
+
+
+def supply_traces(ready_us, supply=VDD, false_rise_us=None, stuck=False, data_high=False):
+    """The supply ramp run: 5 us ramp from 1 us, power-down low."""
+    t14 = 1e-6 + 5e-6 * 1.4 / supply
+    time, *rest = startup_run(t14, ready_us, t14 + START_WINDOW_US * 1e-6, false_rise_us, stuck, data_high)
+    source = np.clip((time - 1e-6) / 5e-6, 0, 1) * supply
+    return (time, *rest, source, np.zeros_like(time))
+
+
+def release_traces(ready_us, false_rise_us=None, stuck=False, data_high=False, release_us=5.0):
+    """The power-down run: supply up, power-down high until release_us."""
+    trel = release_us * 1e-6
+    time, *rest = startup_run(trel, ready_us, trel + START_WINDOW_US * 1e-6, false_rise_us, stuck, data_high)
+    powerdown = np.where(time < trel, VDD, 0.0)
+    return (time, *rest, np.full_like(time, VDD), powerdown)
 
 
 def test_startup_ready_early():
-    figures = measure.startup(*startup_traces(ready_us=20), 1.4)
-    assert figures["supply_us"] == pytest.approx(22.9, abs=0.01)
-    assert figures["pd_us"] == pytest.approx(22.9, abs=0.01)
+    assert measure.supply_startup(*supply_traces(ready_us=20), 1.4) == pytest.approx(22.9, abs=0.01)
+    assert measure.release_startup(*release_traces(ready_us=20), 1.4) == pytest.approx(22.9, abs=0.01)
 
 
 def test_startup_ramp_that_ends_at_1v4():
-    figures = measure.startup(*startup_traces(ready_us=20, supply=1.4), 1.4)
-    assert figures["supply_us"] == pytest.approx(22.9, abs=0.01)
+    assert measure.supply_startup(*supply_traces(ready_us=20, supply=1.4), 1.4) == pytest.approx(22.9, abs=0.01)
 
 
 def test_startup_ramp_that_stops_short_of_1v4_fails():
-    time, *rest, source, powerdown = startup_traces(ready_us=20, supply=1.4)
+    time, *rest, source, powerdown = supply_traces(ready_us=20, supply=1.4)
     with pytest.raises(measure.MeasureError):
-        measure.startup(time, *rest, source * 0.999, powerdown, 1.4)
+        measure.supply_startup(time, *rest, source * 0.999, powerdown, 1.4)
+
+
+def test_startup_ramp_run_with_power_down_raised_fails():
+    time, *rest, source, powerdown = supply_traces(ready_us=20)
+    powerdown[(time > 30e-6) & (time < 31e-6)] = VDD
+    with pytest.raises(measure.MeasureError):
+        measure.supply_startup(time, *rest, source, powerdown, 1.4)
 
 
 def test_startup_late_circuit_reads_over_60_us():
-    figures = measure.startup(*startup_traces(ready_us=48), 1.4)
-    assert figures["supply_us"] == pytest.approx(60.4, abs=0.01)
-    assert figures["supply_us"] > 60
+    figure = measure.supply_startup(*supply_traces(ready_us=48), 1.4)
+    assert figure == pytest.approx(60.4, abs=0.01)
+    assert figure > 60
+    assert measure.release_startup(*release_traces(ready_us=48), 1.4) == pytest.approx(60.4, abs=0.01)
 
 
-@pytest.mark.parametrize("first, second", [(20, 40), (40, 20)])
-def test_startup_phases_are_kept_apart(first, second):
-    figures = measure.startup(*startup_traces(ready_us=first, release_ready_us=second), 1.4)
-    expected = {20: 22.9, 40: 47.9}
-    assert figures["supply_us"] == pytest.approx(expected[first], abs=0.01)
-    assert figures["pd_us"] == pytest.approx(expected[second], abs=0.01)
+@pytest.mark.parametrize("release_us", [2.0, 5.0, 30.0])
+def test_startup_release_counts_from_the_power_down_fall(release_us):
+    figure = measure.release_startup(*release_traces(ready_us=40, release_us=release_us), 1.4)
+    assert figure == pytest.approx(47.9, abs=0.01)
+
+
+def test_startup_release_run_below_the_supply_fails():
+    time, *rest, source, powerdown = release_traces(ready_us=20)
+    with pytest.raises(measure.MeasureError):
+        measure.release_startup(time, *rest, np.clip(time / 5e-6, 0, 1) * VDD, powerdown, 1.4)
+
+
+@pytest.mark.parametrize("edit", ["low at the start", "raised again", "never falls"])
+def test_startup_release_run_with_a_wrong_power_down_fails(edit):
+    time, *rest, source, powerdown = release_traces(ready_us=20)
+    if edit == "low at the start":
+        powerdown[time < 1e-6] = 0.0
+    elif edit == "raised again":
+        powerdown[(time > 30e-6) & (time < 31e-6)] = VDD
+    else:
+        powerdown[:] = VDD
+    with pytest.raises(measure.MeasureError):
+        measure.release_startup(time, *rest, source, powerdown, 1.4)
 
 
 def test_startup_false_rise_at_release_is_not_a_correct_edge():
-    figures = measure.startup(*startup_traces(ready_us=20, false_rise_us=0.3), 1.4)
-    assert figures["pd_us"] == pytest.approx(22.9, abs=0.01)
+    assert measure.release_startup(*release_traces(ready_us=20, false_rise_us=0.3), 1.4) == pytest.approx(22.9, abs=0.01)
 
 
 def test_startup_rise_of_the_last_gap_alone_is_not_a_correct_edge():
-    figures = measure.startup(*startup_traces(ready_us=60), 1.4)
-    assert figures["supply_us"] == measure.NO_EDGE
-    assert figures["pd_us"] == measure.NO_EDGE
+    assert measure.supply_startup(*supply_traces(ready_us=60), 1.4) == measure.NO_EDGE
+    assert measure.release_startup(*release_traces(ready_us=60), 1.4) == measure.NO_EDGE
 
 
 def test_startup_data_stuck_high_misses_the_short_symbol():
-    figures = measure.startup(*startup_traces(ready_us=20, data_high=True), 1.4)
-    assert figures["supply_us"] == measure.NO_EDGE
-    assert figures["pd_us"] == measure.NO_EDGE
+    assert measure.supply_startup(*supply_traces(ready_us=20, data_high=True), 1.4) == measure.NO_EDGE
+    assert measure.release_startup(*release_traces(ready_us=20, data_high=True), 1.4) == measure.NO_EDGE
 
 
 def test_startup_stuck_clock():
-    figures = measure.startup(*startup_traces(ready_us=20, stuck=True), 1.4)
-    assert figures["supply_us"] == measure.NO_EDGE
-    assert figures["pd_us"] == measure.NO_EDGE
+    assert measure.supply_startup(*supply_traces(ready_us=20, stuck=True), 1.4) == measure.NO_EDGE
+    assert measure.release_startup(*release_traces(ready_us=20, stuck=True), 1.4) == measure.NO_EDGE
 
 
 def bias_traces(taus, finals):
@@ -324,26 +351,45 @@ def write_data(folder, name, header, rows):
 STARTUP_COLUMNS = ["time", "v(envsrc)", "v(clk)", "v(data)", "v(vb)", "v(vsrc)", "v(pdsrc)", "i(vsense)"]
 
 
-def startup_file(folder, columns=STARTUP_COLUMNS):
-    traces = list(startup_traces(ready_us=20))
-    time = traces[0]
-    current = np.full_like(time, 1e-6)
-    current[np.argmin(np.abs(time - 100e-6))] = 400e-6
-    rows = np.column_stack(traces + [current])[::4]
-    return write_data(folder, "startup.dat", columns, rows[:, :len(columns)])
+def startup_files(folder, columns=STARTUP_COLUMNS, supply_ready_us=20, release_ready_us=40, peaks_ua=(400, 300)):
+    """Both start-up runs at 1 uA, with a spike at 70 us of the ramp run, after the charge's
+    window, and one at 50 us of the power-down run."""
+    for name, traces, peak, at in (("startup_supply.dat", supply_traces(ready_us=supply_ready_us), peaks_ua[0] * 1e-6, 70e-6),
+                                   ("startup_pd.dat", release_traces(ready_us=release_ready_us), peaks_ua[1] * 1e-6, 50e-6)):
+        time = traces[0]
+        current = np.full_like(time, 1e-6)
+        current[np.argmin(np.abs(time - at))] = peak
+        rows = np.column_stack(list(traces) + [current])[::4]
+        write_data(folder, name, columns, rows[:, :len(columns)])
 
 
-def test_startup_figures_from_the_data_file(tmp_path):
-    startup_file(tmp_path)
+@pytest.mark.parametrize("ready", [(20, 40), (40, 20)])
+def test_startup_figures_from_the_data_files(tmp_path, ready):
+    startup_files(tmp_path, supply_ready_us=ready[0], release_ready_us=ready[1])
     figures = measure.run("startup", str(tmp_path))
-    assert figures["supply_us"] == pytest.approx(22.9, abs=0.02)
-    assert figures["pd_us"] == pytest.approx(22.9, abs=0.02)
+    expected = {20: 22.9, 40: 47.9}
+    assert figures["supply_us"] == pytest.approx(expected[ready[0]], abs=0.02)
+    assert figures["pd_us"] == pytest.approx(expected[ready[1]], abs=0.02)
     assert figures["peak_supply_ua"] == pytest.approx(400, rel=0.001)
     assert figures["charge_nc"] == pytest.approx(1e-6 * (1e-6 + 5e-6 * 1.4 / VDD + 60e-6) * 1e9, rel=0.01)
 
 
+@pytest.mark.parametrize("peaks", [(400, 300), (300, 400)])
+def test_startup_peak_is_the_larger_of_both_runs(tmp_path, peaks):
+    startup_files(tmp_path, peaks_ua=peaks)
+    assert measure.run("startup", str(tmp_path))["peak_supply_ua"] == pytest.approx(400, rel=0.001)
+
+
 def test_startup_file_without_the_supply_current_fails(tmp_path):
-    startup_file(tmp_path, STARTUP_COLUMNS[:-1])
+    startup_files(tmp_path, STARTUP_COLUMNS[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.run("startup", str(tmp_path))
+
+
+@pytest.mark.parametrize("missing", ["startup_supply.dat", "startup_pd.dat"])
+def test_startup_without_one_of_its_runs_fails(tmp_path, missing):
+    startup_files(tmp_path)
+    os.remove(os.path.join(tmp_path, missing))
     with pytest.raises(measure.MeasureError):
         measure.run("startup", str(tmp_path))
 
