@@ -1,18 +1,24 @@
 * envelope detector bench, 869 MHz against 20 MHz
 .include benches/fixture.inc
 
-* Run at reltol 1e-5 with 20 ps steps. The D2 gate balances tens of nA against about 100 uA of
-* displacement current at 869 MHz, and at reltol 1e-4 the solver's error on that current
-* charges the gate as if it were real: ss_cold at 0.8 V peak read 17.7% there, 1.8% here and
-* 2.2% with 10 ps steps, which take twice the CPU time.
-.options reltol=1e-5
+* Run at reltol 1e-5. The D2 gate balances tens of nA against about 100 uA of displacement
+* current at 869 MHz, and at reltol 1e-4 the solver's error on that current charges the gate
+* as if it were real: ss_cold at 0.8 V peak read 17.7% there, 1.8% at 1e-5 with 20 ps steps
+* and 2.2% with 10 ps steps.
+* At reltol 1e-5 the truncation-error control, not the maximum step, kept the step near
+* 17 ps. trtol 30 with a 40 ps maximum step takes about 0.55 of that CPU time, and the
+* figures move by 0.02 to 0.19 points against 20 ps at every corner and amplitude. trtol 100
+* moved them by up to 1 point, device bypass read 4.6% for 2.1% at tt, and KLU was slower.
+.options reltol=1e-5 trtol=30
 
 vsrc VDD 0 {vdd}
 vpd PD 0 0
 
 * one gap after the bias lines and the envelope have settled
 * The envelope overshoots at the start and settles within 5 us at 0.3 V peak. At 0.8 V peak
-* and ss_cold it is still falling at 6 us, so every larger amplitude waits 9 us.
+* and ss_cold it is still falling at 6 us, so every larger amplitude waits 9 us. A gap at
+* 6 us there reads 0.18 points lower at tt, because the 869 MHz envelope settles slightly
+* above the 20 MHz one and that difference is still growing at 6 us.
 .param tgap = {vpk < 0.35 ? 6u : 9u}
 .csparam tstop = {tgap + 2.1u}
 benv envsrc 0 v = 1 - gap(time - tgap)
@@ -61,7 +67,7 @@ reset
 * match the 869 MHz pad peak to the 20 MHz one under full carrier
 * Take the peaks at 1.5 to 2 us. Their ratio there is within 0.04% of its value at 3 us at
 * ss_cold and 0.8 V peak, where the envelope settles slowest.
-tran 20p 2u 0 20p
+tran 40p 2u 0 40p
 meas tran peak20 max v(pad20) from=1.5u to=2u
 meas tran peak869 max v(pad869) from=1.5u to=2u
 let asource = $aguessed*peak20/peak869
@@ -69,7 +75,7 @@ alterparam a869 = $&asource
 reset
 
 * gap run, to 2.1 us after the gap
-tran 20p $&tstop 0 20p
+tran 40p $&tstop 0 40p
 rusage time
 wrdata detector.dat v(envsrc) v(env20) v(env869) v(pad20) v(pad869)
 .endc
