@@ -130,9 +130,10 @@ Detector match that depends on the tolerance
 
    That point was run again with the detector bench, changing only the tolerance and the
    step. The error does not hold, so it is numerical, and the detector itself was not
-   changed. The bench now runs at reltol = 1e-5 with 20 ps steps. The 10 ps steps move the
+   changed. The bench then ran at reltol = 1e-5 with 20 ps steps. The 10 ps steps move the
    figure by 0.4 points and take twice the CPU time (about 13 CPU minutes a run), so they
-   are not used in CI.
+   are not used in CI. Since the second cut of the benches it runs at trtol = 30 with a
+   40 ps maximum step.
 
    .. table:: Detector bench at ss_cold and 0.8 V peak
 
@@ -1106,7 +1107,7 @@ Channel benches at a 5.5 ns step
    is not judged. ``decode`` ends 2 us after its last gap starts. ``active`` is one
    transient now. Up to its first gap at 60 us it is the former steady run from the same
    operating point, so ``supply_ua`` is read from 20 to 40 us of it, and the run ends
-   0.5 us after the thirteenth gap starts.
+   0.5 us after the thirteenth gap starts. Since the second cut below, both run at 7 ns.
 
    ``decode`` keeps its 50 us of steady carrier. REF starts near 0 V at the operating
    point, and with the slicer's INN load on C_avg it is still rising at the ninth gap. A
@@ -1132,7 +1133,8 @@ Start-up bench in a shorter window
    The supply peak, a spike under 10 ns at the HOLD edges, reads 0.6 to 1.4% lower,
    because its sampled value depends on the time grid, and it also moves with the hold
    (988, 1057, 1040 and 1079 uA after 10, 30, 50 and 100 us at ff_hot and 0.8 V peak). A
-   10 ns step met the rows in 160 to 215 s a run but moved the peak by -2.6 to +8%.
+   10 ns step met the rows in 160 to 215 s a run but moved the peak by -2.6 to +8%. The
+   second cut below replaced the hold with a second transient and the step with 7 ns.
 
 Sampled benches at coarser idle steps
    ``decision`` runs at reltol = 1e-5, where the solver sets the step at every edge, so its
@@ -1155,33 +1157,81 @@ Sampled benches at coarser idle steps
    3 us of a 3 us one. The gap comes at 6 us at 0.3 V peak, where the envelope has settled
    by 5 us, and stays at 9 us at larger amplitudes, because at 0.8 V peak and ss_cold the
    envelope is still falling from its start-up overshoot at 6 us. The measurement fails if
-   the two pad peaks before the gap differ by 1% or more. The 20 ps step is unchanged.
+   the two pad peaks before the gap differ by 1% or more. The 20 ps step was unchanged in
+   run E (40 ps at trtol = 30 since the second cut).
+
+Second cut: start-up in two transients, a 7 ns channel step, the detector's tolerance
+   Run E left the whole run at about 0.41 of its old CPU time, and ``detector`` and
+   ``startup`` runs over 5 minutes. Three more changes were compared at every corner on the
+   same netlists, in single ``signoff sim`` runs with up to ten runs beside them on the 8
+   cores; run F then took them all.
+
+   ``startup`` runs two transients in one deck. The first is the supply ramp and its window,
+   as before. The second starts from the operating point with the supply up and power-down
+   high, which is the state that a long hold leaves, gives 5 us of carrier in power-down,
+   and releases it, with the same window after the release. The 30 us hold goes, and the run
+   is 151 us of simulated time instead of 176. The measurement reads the two runs from two
+   files, and fails if the ramp run raises power-down, or if the release run starts below
+   1.4 V, starts with power-down low or raises it again. At a 5 ns step the figures moved by
+   at most 0.07 us against run E (``pd_us`` at ss_cold and 0.8 V peak, 47.95 to 48.02 us),
+   so the operating point stands in for the long hold.
+
+   ``decode``, ``active`` and ``startup`` run at a 7 ns maximum step, which does not divide
+   the carrier period. ``decode`` at 0.3 V peak read 0.9198, 0.9624 and 0.8845 us at tt,
+   ss_cold and ff_hot (2 ns: 0.9155, 0.9629 and 0.885 us), ``active`` at 0.8 V peak moved
+   by less than 0.4% against 5.5 ns, and the start-up figures by less than 0.07 us against
+   5 ns, with about 0.82 of the Newton iterations. The start-up bench's supply peak is a
+   spike under 10 ns that the time grid samples, and at 7 ns it read 337 to 1065 uA against
+   342 to 1060 uA at 5 ns (346 against 382 uA at ss_cold and 0.8 V peak).
+
+   At reltol = 1e-5 the ``detector`` run's step was held near 17 ps by the truncation-error
+   control (535,000 points for 9.1 us with a 20 ps maximum), so a larger maximum step alone
+   saved nothing: 30 and 40 ps took the time of 20 ps. With trtol = 30 the 40 ps maximum
+   sets the step, in about 0.55 of the CPU time, and ``error_pct`` read 2.78, 2.42 and 5.15%
+   at 0.3 V peak and 2.05, 2.35 and 2.33% at 0.8 V peak (tt, ss_cold, ff_hot), against
+   2.76, 2.29 and 5.09% and 2.24, 2.44 and 2.30% in run E. Between 40, 60 and 80 ps at
+   trtol = 30 the figure at tt and 0.8 V peak read 2.05, 2.31 and 2.30%, so the bench
+   resolves it to about 0.3 points, which every move stays within. Tried and not taken:
+   trtol = 100 at 60 and 80 ps, up to 1.0 point off (3.45% against 2.44% at ss_cold and
+   0.8 V peak); device bypass, 4.59% against 2.05% at tt and 0.8 V peak; KLU, which spent
+   over 6 minutes in the 2 us matching run alone; and a gap at 6 us at 0.8 V peak, 0.18
+   points lower at tt, because the 869 MHz envelope settles slightly above the 20 MHz one
+   and that difference is still growing at 6 us.
+
+   What stays over 5 minutes: a ``detector`` run needs its 9 us lead-in at 0.8 V peak (6 us
+   at 0.3 V peak) and a 2 us matching run at a 40 ps step and reltol = 1e-5, about 330,000
+   time points of the bias cell and two detectors. Moving the 20 MHz detector into a second
+   ngspice process would take about a quarter of the devices out of the 869 MHz run, which
+   still leaves a 0.8 V peak run over 5 minutes under load here, and a settled start is not
+   open to this bench, because the settled difference of the two envelopes is what it
+   measures.
 
 Figures before and after the cut
    The old column comes from the clean-clone run of commit d9f1b31 (decode at tt and
    ss_cold, and the crossings, before that run was stopped to free the cores), from single
    ``signoff sim`` runs of the old decks where named, and otherwise from run D, which the
-   clean-clone run of d9f1b31 reproduced wherever it got to. The new column is run E, the
-   clean-clone ``.ci/run`` of commit e4a8375. Figures are tt / ss_cold / ff_hot
+   clean-clone run of d9f1b31 reproduced wherever it got to. The new column is run F, the
+   clean-clone ``.ci/run`` of commit 497056b, after the second cut; the figures that the
+   second cut did not touch are those of run E. Figures are tt / ss_cold / ff_hot
    (rc_high_hot / ss_hot / ff_cold for the crossings), on the extracted slicer, integrator
    and discriminator.
 
    ===============================================  ==============================  ==============================
-   figure                                           old                             new (run E)
+   figure                                           old                             new (run F)
    ===============================================  ==============================  ==============================
    decode errors, 0.2 to 0.8 V peak                 0 everywhere                    0 everywhere
-   delay at 0.3 V peak (us)                         0.9155 / 0.9629 / 0.885         0.9177 / 0.9604 / 0.8817
+   delay at 0.3 V peak (us)                         0.9155 / 0.9629 / 0.885         0.9198 / 0.9624 / 0.8845
    startup_supply at 0.3 V peak (us)                22.98 / 48.2 / 22.9             22.97 / 48.15 / 22.94
-   startup_supply at 0.8 V peak (us)                23.1 / 48.1 / 23.0              23.12 / 48.02 / 22.94
+   startup_supply at 0.8 V peak (us)                23.1 / 48.1 / 23.0              23.11 / 48.06 / 22.96
    startup_pd at 0.3 V peak (us)                    22.97 / 48.2 / 48.0             22.96 / 48.15 / 48.03
-   startup_pd at 0.8 V peak (us)                    22.9 / 48.0 / 47.9              22.91 / 47.95 / 47.91
-   active supply_ua at 0.3 / 0.8 V peak, tt         0.411 / 0.436                   0.4111 / 0.4369
-   modulated_ua at 0.3 V peak                       0.560 / 0.490 / 0.799           0.5606 / 0.4902 / 0.7987
-   modulated_ua at 0.8 V peak                       0.586 / 0.508 / 0.823           0.5866 / 0.5083 / 0.8243
+   startup_pd at 0.8 V peak (us)                    22.9 / 48.0 / 47.9              22.93 / 47.96 / 47.94
+   active supply_ua at 0.3 / 0.8 V peak, tt         0.411 / 0.436                   0.4113 / 0.4364
+   modulated_ua at 0.3 V peak                       0.560 / 0.490 / 0.799           0.5606 / 0.4911 / 0.7983
+   modulated_ua at 0.8 V peak                       0.586 / 0.508 / 0.823           0.5870 / 0.5096 / 0.8213
    pd_current at ff_hot (nA)                        3.54                            3.54
    bias_startup (us)                                15.2 / 15.9 / 7.8               15.23 / 15.85 / 7.79
-   detector_match at 0.3 V peak (%)                 2.77 / 2.27 / 5.11              2.76 / 2.29 / 5.09
-   detector_match at 0.8 V peak (%)                 run D worst 2.77 / 2.43 / --    2.24 / 2.44 / 2.30
+   detector_match at 0.3 V peak (%)                 2.77 / 2.27 / 5.11              2.78 / 2.42 / 5.15
+   detector_match at 0.8 V peak (%)                 run D worst 2.77 / 2.43 / --    2.05 / 2.35 / 2.33
    trim_decision at code 5 (us)                     9.05                            9.047
    offset sigma at 0.1 V, tt, 30 samples (mV)       4.29                            4.27
    offset sigma at VDD - 0.1 V, tt (mV)             4.09                            4.09
@@ -1197,23 +1247,49 @@ Figures before and after the cut
                                                                                     2.37 / 2.59 / 2.34
    ===============================================  ==============================  ==============================
 
-   Every figure of a row moved by less than its resolution: at most 2.5 ns of delay at
-   0.3 V peak (7.4 ns at 0.45 and 0.8 V peak at ss_cold), 0.1 us of start-up, 1.5 ns of
-   decision time and 0.5% of supply current. The delays of ``slicer_delay`` moved by up to
-   17 ns a sample at ss_cold, because the old bench read the output edge on a 20 ns grid.
-   The supply peak of the start-up bench, which no row judges, moved by up to 2% (see the
-   start-up note).
+   Every figure of a row moved by less than its resolution: at most 4.3 ns of delay at
+   0.3 V peak, 0.1 us of start-up, 1.5 ns of decision time and 0.5% of supply current.
+   ``detector_match`` moved by at most 0.19 points against run E's 20 ps runs, where the
+   bench resolves it to about 0.3 points (second cut). The delays of ``slicer_delay`` moved
+   by up to 17 ns a sample at ss_cold, because the old bench read the output edge on a
+   20 ns grid. The supply peak of the start-up bench, which no row judges, is a spike that
+   the time grid samples, and moved by up to 9% (see the second cut).
 
 Whole run
    Run E, the clean-clone ``.ci/run`` of commit e4a8375 with an empty HOME on 8 cores,
    exited 0 after 39.5 minutes with 269 CPU-minutes (16,161 s) of user time, of which
    about 247 CPU-minutes were ngspice. The old decks' single runs on this machine, times
    their counts, give an estimated 660 CPU-minutes for the old tree (the clean-clone run of
-   d9f1b31 here was stopped before it finished, and on another machine it took 683). The
-   cut is therefore to about 0.41 of the old CPU time, short of a third. The ``detector``
-   runs, 491 to 1130 s of CPU each, are now the longest and 30% of the whole, and the
-   ``startup`` runs (up to 385 s) are also over 5 minutes. Runs under 8-way load take about
-   40% more CPU time than alone (the ``make demo`` decode run took 173 s alone against 251 s
-   inside the sign-off). The detector's 20 ps step and its lead-in at 0.8 V peak, and a
-   settled start for ``decode``, are the levers left, and both change what the bench
-   measures, so each needs its figures compared at every corner first.
+   d9f1b31 here was stopped before it finished, and on another machine it took 683), so
+   run E was at about 0.41 of the old CPU time.
+
+   Run F, the clean-clone ``.ci/run`` of commit 497056b after the second cut, the same way
+   on the same machine, exited 0 after 30.8 minutes (1850 s) of wall time with
+   202 CPU-minutes (12,133 s) of user time, of which about 180 CPU-minutes were ngspice:
+   about 0.31 of the estimated old CPU time (0.30 of the 683 measured elsewhere). Its
+   configurations ended as in run E (crossings, demod and discrim OPEN, integ and slicer
+   PASS, the demod fault caught), and ``make demo`` decoded the pattern with 0 errors. The
+   CPU time of each bench, read every 5 s from the ngspice processes of both runs:
+
+   .. table:: ngspice CPU time in the whole run, run E against run F
+
+      ====================  ======  =============  ===========  =============  ===========
+      bench                 runs    run E, all     longest      run F, all     longest
+      ====================  ======  =============  ===========  =============  ===========
+      detector              6       4807 s         1130 s       2394 s         569 s
+      decode                15      3181 s         251 s        3116 s         245 s
+      startup               6       2004 s         385 s        1151 s         221 s
+      active                6       1519 s         296 s        1006 s         197 s
+      decision, crossings   90      1274 s                      1011 s         20 s
+      decision, demod       90      962 s                       1200 s         20 s
+      slicer                90      322 s                       230 s          5 s
+      offset                87      269 s                       196 s          6 s
+      ====================  ======  =============  ===========  =============  ===========
+
+   The same decks read 20 to 25% apart between the two runs (the two decision rows, and
+   decode, whose 7 ns step took 0.81 of the Newton iterations of 5.5 ns and 185 against
+   226 s in a pair of runs side by side), so a bench's CPU time under the run's load is
+   good to about a quarter. The runs over 5 minutes are five of the six ``detector`` runs
+   (286 s at tt and 0.3 V peak, 300 to 312 s at the other two corners, 421 to 569 s at
+   0.8 V peak); every other run took at most 245 s. See the second cut for why the
+   detector's runs stay long.

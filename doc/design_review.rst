@@ -218,7 +218,8 @@ Review of the first cut
      - ``detector_match`` 17.7% at ss_cold and 0.8 V peak, moving with the tolerance.
      - serious
      - At reltol 1e-5 the error falls to 1.8% (20 ps steps) and 2.2% (10 ps steps), so it
-       was numerical. The bench runs at reltol 1e-5 with 20 ps steps and the detector is
+       was numerical. The bench runs at reltol 1e-5 (20 ps steps, and since the second
+       cut of the benches trtol 30 with a 40 ps maximum step) and the detector is
        unchanged.
      - ``detector`` at every corner and both amplitudes (run D, 60 fF hold capacitor):
        2.24 to 5.11%, the worst at ff_hot and 0.3 V peak (run C, with 120 fF: 1.21 to 2.43%).
@@ -327,9 +328,14 @@ clean-clone ``.ci/run`` of commit e4a8375, the first with the shortened benches.
        signoff's 30-minute time-out, so SIGNOFF FAIL.
      - serious
      - Every bench shortened or stepped more coarsely with its figures compared at every
-       corner (design notes, bench cost on the extracted core).
-     - Run E: ``.ci/run`` exited 0 after 39.5 minutes on 8 cores, with 269 CPU-minutes of user time against an estimated 660 before (0.41), the longest run a ```detector``` run of about 19 CPU-minutes, and every figure within its resolution of the old one. Not met in full: the whole run is not down to a third, and
-       ``startup`` and ``detector`` runs are over 5 minutes here (``bench_cost`` in
+       corner (design notes, bench cost on the extracted core); in a second cut the
+       start-up bench became two transients, the channel benches took a 7 ns step and the
+       detector trtol = 30 with a 40 ps step (design notes, second cut).
+     - Run E: ``.ci/run`` exited 0 after 39.5 minutes on 8 cores with 269 CPU-minutes of
+       user time (0.41 of an estimated 660 before). Run F, after the second cut: 30.8
+       minutes and 202 CPU-minutes (0.31), every figure within its resolution of the old
+       one, the longest run a ``detector`` run of 569 s of CPU. Not met in full: five of
+       the six ``detector`` runs are over 5 minutes here (``bench_cost`` in
        signoff/pending).
    * - E3
      - ``modulated_current`` 0.823 uA at ff_hot and 0.8 V peak, and a 5.7 fF clock kick on
@@ -368,4 +374,6 @@ clean-clone ``.ci/run`` of commit e4a8375, the first with the shortened benches.
      - moderate
      - ``demo``, ``sim`` and ``sweeps`` draw the layout first, and ``.ci/run`` runs
        ``make demo`` after the tests.
-     - Run E: ``make demo`` decoded the pattern from the fresh clone (173 s of ngspice CPU time, 0 errors, delay 0.918 us at tt and 0.3 V peak).
+     - Run E: ``make demo`` decoded the pattern from the fresh clone (173 s of ngspice CPU
+       time, 0 errors, delay 0.918 us at tt and 0.3 V peak); run F the same way (191 s,
+       0 errors, 0.920 us).

@@ -496,3 +496,19 @@ def test_committed_code_file(tmp_path):
     path.write_text("* nothing here\n")
     with pytest.raises(measure.MeasureError):
         measure.committed_code(str(path))
+
+
+@pytest.mark.parametrize("rise_ns, fall_ns", [(100, 300), (300, 100)])
+def test_clk_mid_time_of_one_pulse(rise_ns, fall_ns):
+    """A linear rise and fall each spend 80% of their length between 10 and 90% of VDD."""
+    time = np.arange(0, 10e-6, 1e-9)
+    up = np.clip((time - 2e-6) / (rise_ns * 1e-9), 0, 1)
+    down = np.clip((time - 6e-6) / (fall_ns * 1e-9), 0, 1)
+    clk = VDD * (up - down)
+    expected = 0.8 * (rise_ns + fall_ns) * 1e-3
+    assert measure.clk_mid_us(time, clk, np.full_like(time, VDD)) == pytest.approx(expected, abs=0.003)
+
+
+def test_clk_mid_time_of_a_steady_clock_is_zero():
+    time = np.arange(0, 10e-6, 1e-9)
+    assert measure.clk_mid_us(time, np.full_like(time, VDD), np.full_like(time, VDD)) == 0.0

@@ -20,8 +20,8 @@ RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buff
 Every block is a transistor schematic. The slicer, the integrator and the discriminator are
 also drawn by `layout/draw.py` and pass the kit's DRC (KLayout and Magic) and LVS. The
 channel rows simulate these three cells extracted from their layouts (capacitance), with
-`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run E, the
-clean-clone `.ci/run` of commit e4a8375 (2026-12-23), the first with the shortened benches
+`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run F, the
+clean-clone `.ci/run` of commit 497056b (2026-12-23), with the benches of the second cut
 described in the design notes. `signoff` labels
 its channel rows "on the schematic" although the drawn cells were extracted; that is listed
 as a tool item in `signoff/pending`.
@@ -30,15 +30,15 @@ as a tool item in `signoff/pending`.
 |---|---|---|---|---|
 | decoding errors at tt, 0.3 to 0.8 V peak (`decode_tt`) | 0 | 0 | channel | yes |
 | decoding errors, every corner, 0.3 to 0.8 V peak (`decode`) | 0 | 0 | channel | yes |
-| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.918 / 0.960 / 0.882 us | channel | yes |
-| first correct edge after the supply ramp (`startup_supply`) | 60 us | 22.97 / 48.15 / 22.94 us at 0.3 V peak, 23.12 / 48.02 / 22.94 us at 0.8 V peak | channel | yes |
-| first correct edge after PD release (`startup_pd`) | 60 us | 22.96 / 48.15 / 48.03 us at 0.3 V peak, 22.91 / 47.95 / 47.91 us at 0.8 V peak | channel | yes |
+| gap-to-clock-edge delay at 0.3 V peak (`delay`) | 1 us | 0.920 / 0.962 / 0.884 us | channel | yes |
+| first correct edge after the supply ramp (`startup_supply`) | 60 us | 22.97 / 48.15 / 22.94 us at 0.3 V peak, 23.11 / 48.06 / 22.96 us at 0.8 V peak | channel | yes |
+| first correct edge after PD release (`startup_pd`) | 60 us | 22.96 / 48.15 / 48.03 us at 0.3 V peak, 22.93 / 47.96 / 47.94 us at 0.8 V peak | channel | yes |
 | slicer offset sigma at 0.1 V (`offset_low_cm`) | 8 mV | 4.27 mV | slicer extracted, tt | yes |
 | slicer offset sigma at VDD - 0.1 V (`offset_high_cm`) | 8 mV | 4.09 mV | slicer extracted, tt | yes |
-| active current (`active_current`) | 0.8 uA | 0.411 / 0.437 uA at 0.3 / 0.8 V peak | channel, tt | yes |
+| active current (`active_current`) | 0.8 uA | 0.411 / 0.436 uA at 0.3 / 0.8 V peak | channel, tt | yes |
 | power-down current (`pd_current`) | 20 nA | 3.54 nA | channel, ff_hot | yes |
 | bias start-up (`bias_startup`) | 20 us | 15.2 / 15.9 / 7.8 us | bias with the extracted integrator and discriminator | yes |
-| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.76 / 2.44 / 5.09% | schematic, worst amplitude | yes |
+| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.78 / 2.42 / 5.15% | schematic, worst amplitude | yes |
 | decision time at the committed code 5 (`trim_decision`) | 9.0 to 9.8 us | 9.05 us | extracted integ and discrim, tt | yes |
 | model delay against the transistors (`model_delay`) | 15% | not built | | open |
 | test-mode logic bench, reset test and flow | | not built | | open |
@@ -51,7 +51,7 @@ The project's own rows:
 | offset sigma at 0.1 V, VDD/2 and VDD - 0.1 V, every corner | 8 mV | at most 5.28 mV (ss_cold, 0.1 V) | slicer extracted | yes |
 | built-in offset less 3 sigma, same points | at least 8 mV | at least 9.82 mV (ss_cold, 0.1 V) | slicer extracted | yes |
 | slicer delay for a 100 mV pull, every sample (`slicer_delay`) | 0.35 us | up to 0.544 / 0.631 / 0.560 us | slicer extracted | no, open |
-| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | 0.561 to 0.587 / 0.490 to 0.508 / 0.799 to 0.824 uA | channel | no at ff_hot and 0.8 V peak, open |
+| supply current with a gap every 6.25 us (`modulated_current`) | 0.8 uA | 0.561 to 0.587 / 0.491 to 0.510 / 0.798 to 0.821 uA | channel | no at ff_hot and 0.8 V peak, open |
 | decision time, mean plus and minus 3 sigma (`decision_spread`) | 6.5 to 12.25 us | 8.95 to 9.77 / 10.20 to 11.40 / 7.49 to 8.09 us; crossings 6.81 to 12.09 us | extracted integ and discrim | yes |
 | decision time sigma over its mean (`decision_sigma`) | 2.5% (1.7% at the crossings) | 1.46 / 1.85 / 1.29%; 1.18, 1.16 and 2.04% at rc_high_hot, ss_hot and ff_cold | extracted integ and discrim | no at ff_cold, open |
 | integrator reset pulse (`reset_pulse`) | 0.1 us | 0.045 / 0.069 / 0.020 us | integ extracted | yes |
@@ -70,7 +70,7 @@ CI prints. The design notes (doc/design_notes.rst) give the block runs behind ea
 and doc/design_review.rst gives the test or run for each finding of the design review.
 
 The layouts are in doc/layout_slicer.png, doc/layout_integ.png and doc/layout_discrim.png.
-Their areas are 12,763, 32,606 and 64,470 um2 (run E).
+Their areas are 12,763, 32,606 and 64,470 um2 (run F).
 
 ## Set-up and use
 
@@ -86,10 +86,10 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS` is 
 | `make test` | installs the Python packages, runs the measurement tests, draws the core cells, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `make demo` draws the core cells and runs one `decode` run, about 3 minutes of CPU time.
-`make test` is what `.ci/run` calls, followed by `make demo`. In run E, on 8 cores, `.ci/run`
-took 39.5 minutes of wall time and 269 CPU-minutes (16,161 s) of user CPU time, and its longest ngspice run
-took about 19 minutes of CPU time (a `detector` run at 0.8 V peak). On a machine with 2 cores expect about half of the CPU time as wall
-time.
+`make test` is what `.ci/run` calls, followed by `make demo`. In run F, on 8 cores, `.ci/run`
+took 30.8 minutes of wall time and 202 CPU-minutes (12,133 s) of user CPU time, and its
+longest ngspice run took about 9.5 minutes of CPU time (a `detector` run at ss_cold and
+0.8 V peak). On a machine with 2 cores expect about half of the CPU time as wall time.
 
 While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make layout`
 draws the slicer, integrator and discriminator into build/layout, and `make sweeps` runs the
