@@ -8,7 +8,8 @@
 * At reltol 1e-5 the truncation-error control, not the maximum step, kept the step near
 * 17 ps. trtol 30 with a 40 ps maximum step takes about 0.55 of that CPU time, and the
 * figures move by 0.02 to 0.19 points against 20 ps at every corner and amplitude. trtol 100
-* moved them by up to 1 point, device bypass read 4.6% for 2.1% at tt, and KLU was slower.
+* moved them by up to 1 point, device bypass read 4.6% for 2.1% at tt and 0.8 V peak, and
+* KLU was slower.
 .options reltol=1e-5 trtol=30
 
 vsrc VDD 0 {vdd}
