@@ -1293,3 +1293,9 @@ Whole run
    (286 s at tt and 0.3 V peak, 300 to 312 s at the other two corners, 421 to 569 s at
    0.8 V peak); every other run took at most 245 s. See the second cut for why the
    detector's runs stay long.
+
+   Run G, the clean-clone ``.ci/run`` of commit 7f42fe5, which adds tests, documents and a
+   comment to run F's tree, read the same figures and verdicts in 25.4 minutes (1526 s)
+   and 171 CPU-minutes (10,251 s) of user time, about 0.26 of the old estimate. Its
+   ``detector`` runs took 268 to 288 s at 0.3 V peak and 405 to 550 s at 0.8 V peak, and
+   no other run took more than 197 s.
