@@ -186,6 +186,12 @@ def first_correct_edge(time, envelope, clk, data, supply, begin, end):
     return None
 
 
+def first_edge_us(time, envelope, clk, data, supply, stimulus):
+    """From stimulus to the first correct CLK rise up to the end of the run, in us, or NO_EDGE."""
+    edge = first_correct_edge(time, envelope, clk, data, supply, stimulus, time[-1] + 1.0)
+    return NO_EDGE if edge is None else (edge - stimulus) * 1e6
+
+
 def supply_startup(time, envelope, clk, data, supply, source, powerdown, supply_start):
     """From the supply ramp source reaching supply_start to the first correct CLK rise, in us.
 
@@ -196,8 +202,7 @@ def supply_startup(time, envelope, clk, data, supply, source, powerdown, supply_
         raise MeasureError(f"the supply source passes {supply_start} V {len(ramp)} times")
     if np.max(powerdown) > 0.5 * supply_start:
         raise MeasureError("power-down is raised in the supply ramp run")
-    edge = first_correct_edge(time, envelope, clk, data, supply, ramp[0], time[-1] + 1.0)
-    return NO_EDGE if edge is None else (edge - ramp[0]) * 1e6
+    return first_edge_us(time, envelope, clk, data, supply, ramp[0])
 
 
 def release_startup(time, envelope, clk, data, supply, source, powerdown, supply_start):
@@ -212,8 +217,7 @@ def release_startup(time, envelope, clk, data, supply, source, powerdown, supply
     released = crossings(time, powerdown, half, rising=False)
     if not powerdown[0] > half or len(released) != 1 or len(crossings(time, powerdown, half, rising=True)):
         raise MeasureError("power-down must be high at the start of its run and fall once")
-    edge = first_correct_edge(time, envelope, clk, data, supply, released[0], time[-1] + 1.0)
-    return NO_EDGE if edge is None else (edge - released[0]) * 1e6
+    return first_edge_us(time, envelope, clk, data, supply, released[0])
 
 
 def clk_mid_us(time, clk, supply):
@@ -490,9 +494,10 @@ def run(bench, folder):
         ramp = load(os.path.join(folder, "startup_supply.dat"), *names)
         release = load(os.path.join(folder, "startup_pd.dat"), *names)
         figures = {"supply_us": supply_startup(*ramp[:-1], 1.4), "pd_us": release_startup(*release[:-1], 1.4)}
-        figures["clk_mid_us"] = sum(clk_mid_us(run[0], run[2], run[4]) for run in (ramp, release))
-        figures["peak_supply_ua"] = max(float(np.max(run[-1])) for run in (ramp, release)) * 1e6
-        figures["charge_nc"] = supply_charge(ramp[0], ramp[-1], ramp[5], 1.4, STARTUP_CHARGE_US)
+        figures["clk_mid_us"] = sum(clk_mid_us(time, clk, supply) for time, _, clk, _, supply, *_ in (ramp, release))
+        figures["peak_supply_ua"] = max(float(np.max(record[-1])) for record in (ramp, release)) * 1e6
+        time, *_, source, _, current = ramp
+        figures["charge_nc"] = supply_charge(time, current, source, 1.4, STARTUP_CHARGE_US)
     elif bench == "active":
         time, envelope, current = load(path, "v(envsrc)", "i(vsense)")
         figures = {"supply_ua": steady_current(time, envelope, current) * 1e6}
