@@ -1163,8 +1163,9 @@ Sampled benches at coarser idle steps
 Second cut: start-up in two transients, a 7 ns channel step, the detector's tolerance
    Run E left the whole run at about 0.41 of its old CPU time, and ``detector`` and
    ``startup`` runs over 5 minutes. Three more changes were compared at every corner on the
-   same netlists, in single ``signoff sim`` runs with up to ten runs beside them on the 8
-   cores; run F then took them all.
+   same netlists (the channel benches on the extracted slicer, integrator and
+   discriminator, the detector on its schematic), in single ``signoff sim`` runs with up to
+   ten runs beside them on the 8 cores; run F then took them all.
 
    ``startup`` runs two transients in one deck. The first is the supply ramp and its window,
    as before. The second starts from the operating point with the supply up and power-down
