@@ -1300,3 +1300,14 @@ Whole run
    and 171 CPU-minutes (10,251 s) of user time, about 0.26 of the old estimate. Its
    ``detector`` runs took 268 to 288 s at 0.3 V peak and 405 to 550 s at 0.8 V peak, and
    no other run took more than 197 s.
+
+   Run H, the clean-clone ``.ci/run`` of commit 09156ce (run G's benches, with the start-up
+   measurement's code regrouped and giving the same figures from run G's data), run as CI
+   runs it with shared/ copied beside the clone, read the same figures and verdicts but
+   took 36.8 minutes (2205 s of CI time) and 254 CPU-minutes (15,242 s) of user time,
+   about 0.38 of the old estimate. Every bench took 30 to 40% more CPU than in run G:
+   ``detector`` 393 to 791 s a run, ``decode`` up to 335 s, ``startup`` up to 312 s and
+   ``active`` up to 261 s. Three clean-clone runs of the same benches on this machine thus
+   read 171, 202 and 254 CPU-minutes, so the machine's own spread is larger than the margin
+   to a third, and without a side-by-side run of the old tree here the ratio is known only
+   to lie between about 0.26 and 0.38.

@@ -335,9 +335,11 @@ clean-clone ``.ci/run`` of commit e4a8375, the first with the shortened benches.
        user time (0.41 of an estimated 660 before). Run F, after the second cut: 30.8
        minutes and 202 CPU-minutes (0.31), every figure within its resolution of the old
        one, the longest run a ``detector`` run of 569 s of CPU. Run G (commit 7f42fe5):
-       25.4 minutes and 171 CPU-minutes. Not met in full: the ``detector`` runs at 0.8 V
-       peak are over 5 minutes here (405 to 569 s), and at 0.3 V peak they are near it
-       (268 to 312 s) (``bench_cost`` in signoff/pending).
+       25.4 minutes and 171 CPU-minutes. Run H (commit 09156ce): 36.8 minutes and
+       254 CPU-minutes (0.38), the same figures. Not met in full: a third is not shown
+       against the machine's spread, and the ``detector`` runs at 0.8 V peak are over
+       5 minutes here in every run (405 to 791 s), with others over it in run H
+       (``bench_cost`` in signoff/pending).
    * - E3
      - ``modulated_current`` 0.823 uA at ff_hot and 0.8 V peak, and a 5.7 fF clock kick on
        RAMP that the trim code rests on.

@@ -90,7 +90,8 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS` is 
 took 30.8 minutes of wall time and 202 CPU-minutes (12,133 s) of user CPU time, and its
 longest ngspice run took about 9.5 minutes of CPU time (a `detector` run at ss_cold and
 0.8 V peak). Run G, the same on commit 7f42fe5, took 25.4 minutes and
-171 CPU-minutes. On a machine with 2 cores expect about half of the CPU time as wall time.
+171 CPU-minutes, and run H on commit 09156ce took 36.8 minutes and 254 CPU-minutes, its
+longest run a `detector` run of about 13 minutes of CPU time: the machine's own spread. On a machine with 2 cores expect about half of the CPU time as wall time.
 
 While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make layout`
 draws the slicer, integrator and discriminator into build/layout, and `make sweeps` runs the
