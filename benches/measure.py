@@ -280,33 +280,40 @@ def mean(time, value, begin, end):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (end - begin))
 
 
-def moving_mean(time, value, span):
-    """Average over one span, centred, on the time grid of the data."""
-    grid = np.arange(time[0], time[-1], span / 20.0)
+def moving_mean(time, value, span, grid):
+    """Average over one span, centred, on the given grid of span / 20 steps."""
     level = np.interp(grid, time, value)
     width = 20
     kernel = np.ones(width) / width
-    return grid, np.convolve(level, kernel, mode="same")
+    return np.convolve(level, kernel, mode="same")
 
 
-def detector(time, env_low, env_high, envelope):
-    """Largest difference of the two period-averaged envelopes across the first gap."""
-    starts = gap_starts(time, envelope)
-    if len(starts) == 0:
-        raise MeasureError("the detector stimulus has no gap")
-    gap = starts[0]
+def detector(low, high):
+    """Largest difference of the two period-averaged envelopes across the first gap.
+
+    low and high are (time, source envelope, detector output) of the 20 MHz and the
+    869 MHz run; the two runs must put their first gap at the same time.
+    """
+    gaps = [gap_starts(time, envelope) for time, envelope, _ in (low, high)]
+    if any(len(starts) == 0 for starts in gaps):
+        raise MeasureError("the detector stimulus has no gap in one of the runs")
+    gap = gaps[0][0]
+    if abs(gaps[1][0] - gap) > 1e-9:
+        raise MeasureError("the 20 MHz and 869 MHz runs start their gaps at different times")
     begin, end = gap - 1e-6, gap + 2e-6
-    if begin < time[0] or end > time[-1]:
-        raise MeasureError("the run does not cover 1 us before to 2 us after the gap")
-    grid, low = moving_mean(time, env_low, ENVELOPE_PERIOD_US * 1e-6)
-    _, high = moving_mean(time, env_high, ENVELOPE_PERIOD_US * 1e-6)
+    span = ENVELOPE_PERIOD_US * 1e-6
+    if any(begin - span < time[0] or end + span > time[-1] for time, _, _ in (low, high)):
+        raise MeasureError("a run does not cover 1 us before to 2 us after the gap")
+    grid = np.arange(begin - span, end + span, span / 20.0)
+    env_low = moving_mean(low[0], low[2], span, grid)
+    env_high = moving_mean(high[0], high[2], span, grid)
     window = (grid >= begin) & (grid <= end)
     before = (grid >= begin) & (grid < gap)
-    reference = float(np.mean(low[before]))
+    reference = float(np.mean(env_low[before]))
     if reference <= 0:
         raise MeasureError("the 20 MHz envelope is not above zero before the gap")
-    error = float(np.max(np.abs(high[window] - low[window]))) / reference * 100
-    return {"error_pct": error, "env_high_v": reference, "env_high_869_v": float(np.mean(high[before]))}
+    error = float(np.max(np.abs(env_high[window] - env_low[window]))) / reference * 100
+    return {"error_pct": error, "env_high_v": reference, "env_high_869_v": float(np.mean(env_high[before]))}
 
 
 def offset(time, inp, inn, out, supply):
@@ -512,13 +519,13 @@ def run(bench, folder):
         for name, current in zip(("det", "slc", "int", "dsc"), currents):
             figures[f"final_{name}_na"] = mean(time, current, time[-1] - SETTLE_SPAN_US * 1e-6, time[-1]) * 1e9
     elif bench == "detector":
-        time, env_low, env_high, envelope, pad_low, pad_high = load(
-            path, "v(env20)", "v(env869)", "v(envsrc)", "v(pad20)", "v(pad869)")
-        figures = detector(time, env_low, env_high, envelope)
-        gap = gap_starts(time, envelope)[0]
-        before = (time >= gap - 1e-6) & (time < gap)
-        figures["pad_peak_20_v"] = float(np.max(np.abs(pad_low[before])))
-        figures["pad_peak_869_v"] = float(np.max(np.abs(pad_high[before])))
+        runs = [load(os.path.join(folder, f"detector_{band}.dat"), "v(envsrc)", f"v(env{band})", f"v(pad{band})")
+                for band in ("20", "869")]
+        figures = detector(*(data[:3] for data in runs))
+        for band, (time, envelope, _, pad) in zip(("20", "869"), runs):
+            gap = gap_starts(time, envelope)[0]
+            before = (time >= gap - 1e-6) & (time < gap)
+            figures[f"pad_peak_{band}_v"] = float(np.max(np.abs(pad[before])))
 
         # Reject an amplitude match that did not take
         mismatch = figures["pad_peak_869_v"] / figures["pad_peak_20_v"] - 1

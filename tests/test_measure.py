@@ -266,11 +266,15 @@ def test_bias_still_drifting_at_the_end():
     assert measure.bias_startup(time, [drifting], source, powerdown, 1.4) == measure.NO_EDGE
 
 
-def detector_run(folder, pad_scale):
-    time, low, high, envelope = detector_traces(1.0)
-    pad = 0.3 * envelope * np.sin(2 * np.pi * 20e6 * time)
-    names = ["time", "v(envsrc)", "v(env20)", "v(env869)", "v(pad20)", "v(pad869)"]
-    write_data(folder, "detector.dat", names, zip(time, envelope, low, high, pad, pad_scale * pad))
+def detector_run(folder, pad_scale, shift=0.0):
+    """Both detector runs' files; the 869 MHz run on its own, finer grid, its gap moved by shift."""
+    low, high = detector_traces(1.0)
+    for band, (time, envelope, env), scale in (("20", low, 1.0), ("869", high, pad_scale)):
+        if band == "869":
+            time = time + shift
+        pad = scale * 0.3 * envelope * np.sin(2 * np.pi * 20e6 * time)
+        names = ["time", "v(envsrc)", f"v(env{band})", f"v(pad{band})"]
+        write_data(folder, f"detector_{band}.dat", names, zip(time, envelope, env, pad))
 
 
 def test_detector_pads_matched(tmp_path):
@@ -279,6 +283,7 @@ def test_detector_pads_matched(tmp_path):
     figures = measure.run("detector", str(tmp_path))
     assert figures["pad_peak_20_v"] == pytest.approx(0.3, abs=0.002)
     assert figures["pad_peak_869_v"] == pytest.approx(0.3006, abs=0.002)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("pad_scale", [1.02, 0.98])
@@ -289,12 +294,31 @@ def test_detector_unmatched_pads_fail(tmp_path, pad_scale):
         measure.run("detector", str(tmp_path))
 
 
-def detector_traces(scale, ripple=0.0):
-    time = np.arange(0, 11e-6, 1e-9)
-    envelope = envelope_of(time, [8e-6])
-    base = 0.3 * np.clip(envelope, 0.1, 1.0)
-    carrier = ripple * np.sin(2 * np.pi * 20e6 * time)
-    return time, base + carrier, scale * base, envelope
+def test_detector_runs_with_gaps_apart_fail(tmp_path):
+    print("the 869 MHz run's gap 50 ns later than the 20 MHz one's")
+    detector_run(tmp_path, 1.0, shift=50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.run("detector", str(tmp_path))
+
+
+@pytest.mark.parametrize("missing", ["detector_20.dat", "detector_869.dat"])
+def test_detector_missing_run_fails(tmp_path, missing):
+    detector_run(tmp_path, 1.0)
+    os.remove(os.path.join(tmp_path, missing))
+    with pytest.raises(measure.MeasureError):
+        measure.run("detector", str(tmp_path))
+
+
+def detector_traces(scale, ripple=0.0, end=11e-6):
+    """(time, source envelope, output) of the 20 MHz run on a 1 ns grid and of the 869 MHz run
+    on a 0.4 ns grid, whose output is scale times the 20 MHz one without its ripple."""
+    runs = []
+    for step, factor, wiggle in ((1e-9, 1.0, ripple), (0.4e-9, scale, 0.0)):
+        time = np.arange(0, end, step)
+        envelope = envelope_of(time, [8e-6])
+        base = 0.3 * np.clip(envelope, 0.1, 1.0)
+        runs.append((time, envelope, factor * base + wiggle * np.sin(2 * np.pi * 20e6 * time)))
+    return runs
 
 
 @pytest.mark.parametrize("scale", [1.05, 0.95])
@@ -302,11 +326,17 @@ def test_detector_error_either_sign(scale):
     figures = measure.detector(*detector_traces(scale))
     assert figures["error_pct"] == pytest.approx(5.0, abs=0.05)
     assert figures["env_high_v"] == pytest.approx(0.3, abs=0.001)
+    assert figures["env_high_869_v"] == pytest.approx(0.3 * scale, abs=0.001)
 
 
 def test_detector_period_average_removes_ripple():
     figures = measure.detector(*detector_traces(1.0, ripple=0.02))
     assert figures["error_pct"] < 0.5
+
+
+def test_detector_run_ending_inside_the_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.detector(*detector_traces(1.0, end=9.5e-6))
 
 
 def offset_traces(low_mv, high_mv, delay=0.3e-6):

@@ -1,5 +1,7 @@
-* envelope detector bench, 869 MHz against 20 MHz
-.include benches/fixture.inc
+* envelope detector bench, part 3: 869 MHz through the lumped antenna
+* Part 1 (detector_bias.sp) gave the detector currents and part 2 (detector_20.sp) the
+* 20 MHz pad peak, peak20, in detector_run.inc.
+.include detector_run.inc
 
 * Run at reltol 1e-5. The D2 gate balances tens of nA against about 100 uA of displacement
 * current at 869 MHz, and at reltol 1e-4 the solver's error on that current charges the gate
@@ -15,7 +17,7 @@
 vsrc VDD 0 {vdd}
 vpd PD 0 0
 
-* one gap after the bias lines and the envelope have settled
+* one gap after the envelope has settled
 * The envelope overshoots at the start and settles within 5 us at 0.3 V peak. At 0.8 V peak
 * and ss_cold it is still falling at 6 us, so every larger amplitude waits 9 us. A gap at
 * 6 us there reads 0.18 points lower at tt, because the 869 MHz envelope settles slightly
@@ -24,14 +26,8 @@ vpd PD 0 0
 .csparam tstop = {tgap + 2.1u}
 benv envsrc 0 v = 1 - gap(time - tgap)
 
-* one bias for both detectors, whose HOLD inputs are tied low so they run once IB is up
-xbias PD HOLD ib20 ib869 nc_int nc_dsc VDD 0 bias
-
-* 20 MHz reference through the source resistance
-brf20 src20 0 v = {vpk}*v(envsrc)*sin(2*pi*20e6*time)
-rant20 src20 pad20 25
-cpad20 pad20 0 0.8p
-xenv20 pad20 env20 ib20 0 VDD 0 envdet
+* the bias cell's IBSLC current at this corner, from part 1
+iib869 VDD ib869 {ib869}
 
 * 869 MHz through the lumped antenna
 * lant and a869 start from a pad guess and are tuned below
@@ -41,6 +37,7 @@ xenv20 pad20 env20 ib20 0 VDD 0 envdet
 .csparam omega = {w869}
 .csparam lstart = {lant}
 .csparam astart = {a869}
+.csparam peakref = {peak20}
 brf869 src869 0 v = {a869}*v(envsrc)*sin(2*pi*869e6*time)
 vac869 src869 drive869 dc 0 ac 1
 rant869 drive869 ant869 25
@@ -48,7 +45,7 @@ lant ant869 pad869 {lant}
 cpad869 pad869 0 0.8p
 xenv869 pad869 env869 ib869 0 VDD 0 envdet
 
-.save v(envsrc) v(env20) v(env869) v(pad20) v(pad869) v(ant869)
+.save v(envsrc) v(env869) v(pad869) v(ant869)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -65,19 +62,19 @@ alterparam lant = $&ltuned
 alterparam a869 = $aguessed
 reset
 
-* match the 869 MHz pad peak to the 20 MHz one under full carrier
+* match the 869 MHz pad peak to the 20 MHz one of part 2 under full carrier
 * Take the peaks at 1.5 to 2 us. Their ratio there is within 0.04% of its value at 3 us at
 * ss_cold and 0.8 V peak, where the envelope settles slowest.
 tran 40p 2u 0 40p
-meas tran peak20 max v(pad20) from=1.5u to=2u
 meas tran peak869 max v(pad869) from=1.5u to=2u
-let asource = $aguessed*peak20/peak869
+echo "peak869 = $&peak869"
+let asource = $aguessed*peakref/peak869
 alterparam a869 = $&asource
 reset
 
 * gap run, to 2.1 us after the gap
 tran 40p $&tstop 0 40p
 rusage time
-wrdata detector.dat v(envsrc) v(env20) v(env869) v(pad20) v(pad869)
+wrdata detector_869.dat v(envsrc) v(env869) v(pad869)
 .endc
 .end
