@@ -7,6 +7,7 @@
 
 vsrc VDD 0 {vdd}
 vpd PD 0 0
+* the bias cell's IBDET current at this corner, from part 1
 iib20 VDD ib20 {ib20}
 
 * one gap after the envelope has settled, as in the 869 MHz part

@@ -1207,6 +1207,41 @@ Second cut: start-up in two transients, a 7 ns channel step, the detector's tole
    open to this bench, because the settled difference of the two envelopes is what it
    measures.
 
+Third cut: the detector bench in three parts
+   Runs F to H left every ``detector`` run at 0.8 V peak over 5 minutes of CPU time under
+   the run's load. A single ``signoff sim`` of it at ss_cold and 0.8 V peak, alone on the
+   machine, took 266 s; under the whole run's load the same run took 405 to 791 s. Copies of
+   that run's deck, alone on the machine, showed where the time went: with the bias cell
+   replaced by two ideal sources of its operating-point currents the deck took 136 s, and
+   with the 20 MHz detector also taken out, 69 s. The bias cell, whose outputs are DC once
+   power-down is low, was thus half of the cost of each 40 ps time point, and the 20 MHz
+   detector a quarter; the second cut's estimate, which gave the 20 MHz detector alone a
+   quarter and kept the bias cell, missed the larger share.
+
+   The ``detector`` bench is now a command bench (``benches/detector.py``, commit a9a0518)
+   that runs three plain decks one after the other in the run folder. The first is the
+   bias cell's operating point with a detector on IBDET and on IBSLC, and gives the two
+   currents (9.82, 10.70 and 13.89 nA at ss_cold, tt and ff_hot). The second runs the
+   20 MHz detector from an ideal source of its current, and gives its pad peak. The third
+   tunes the antenna, matches the 869 MHz pad peak to that one and runs the 869 MHz
+   detector from its own current, at the same 40 ps step and tolerance as before. The
+   20 MHz part runs at a 200 ps maximum step, 250 to the carrier period: at ss_cold and
+   0.8 V peak, against the same 869 MHz run, 40 ps read 2.412%, 200 ps 2.399% (in 0.27 of
+   the time) and 1 ns 2.359%. Fed this way from ideal sources in one deck, the old bench
+   read 2.366% against 2.352% with the bias cell. The runner fails on a non-zero ngspice
+   exit, on any error line in a part's log and on a missing or garbled result, and the
+   measurement reads the two runs from two files on a common grid and fails if their gaps
+   start more than 1 ns apart.
+
+   Single ``signoff sim`` runs of commit a9a0518, six at a time on the 8 cores, read
+   ``error_pct`` 2.73, 2.43 and 5.14% at 0.3 V peak and 2.09, 2.37 and 2.30% at 0.8 V peak
+   (tt, ss_cold, ff_hot), against 2.78, 2.42 and 5.15% and 2.05, 2.35 and 2.33% in run F:
+   every move is 0.05 points or less, inside the bench's resolution of about 0.3 points.
+   In those runs the 869 MHz part's gap transient took 30 to 63 s and the 20 MHz part's
+   4 to 6 s. Alone on the machine, a whole run at ss_cold and 0.8 V peak took 101 s of CPU
+   time with the 20 MHz part still at 40 ps (26 s of it in that part), against 266 s for
+   the old deck; the cost under the whole run's load is in the whole-run note.
+
 Figures before and after the cut
    The old column comes from the clean-clone run of commit d9f1b31 (decode at tt and
    ss_cold, and the crossings, before that run was stopped to free the cores), from single
