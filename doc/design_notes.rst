@@ -1205,7 +1205,8 @@ Second cut: start-up in two transients, a 7 ns channel step, the detector's tole
    ngspice process would take about a quarter of the devices out of the 869 MHz run, which
    still leaves a 0.8 V peak run over 5 minutes under load here, and a settled start is not
    open to this bench, because the settled difference of the two envelopes is what it
-   measures.
+   measures. The third cut found that the bias cell, not the 20 MHz detector, was the
+   larger share of each time point.
 
 Third cut: the detector bench in three parts
    Runs F to H left every ``detector`` run at 0.8 V peak over 5 minutes of CPU time under
@@ -1243,32 +1244,29 @@ Third cut: the detector bench in three parts
    the old deck; the cost under the whole run's load is in the whole-run note.
 
 Figures before and after the cut
-   The old column comes from the clean-clone run of commit d9f1b31 (decode at tt and
-   ss_cold, and the crossings, before that run was stopped to free the cores), from single
-   ``signoff sim`` runs of the old decks where named, and otherwise from run D, which the
-   clean-clone run of d9f1b31 reproduced wherever it got to. The new column is run F, the
-   clean-clone ``.ci/run`` of commit 497056b, after the second cut; the figures that the
-   second cut did not touch are those of run E. Figures are tt / ss_cold / ff_hot
-   (rc_high_hot / ss_hot / ff_cold for the crossings), on the extracted slicer, integrator
-   and discriminator.
+   The old column is run I, the clean-clone ``.ci/run`` of commit d9f1b31, the tree before
+   the cuts; the new column is run J, the clean-clone ``.ci/run`` of commit 17d9d79, after
+   the three cuts. Both ran on this machine one after the other (see the whole-run note).
+   Figures are tt / ss_cold / ff_hot (rc_high_hot / ss_hot / ff_cold for the crossings), on
+   the extracted slicer, integrator and discriminator; the detector runs on its schematic.
 
    ===============================================  ==============================  ==============================
-   figure                                           old                             new (run F)
+   figure                                           old (run I)                     new (run J)
    ===============================================  ==============================  ==============================
    decode errors, 0.2 to 0.8 V peak                 0 everywhere                    0 everywhere
-   delay at 0.3 V peak (us)                         0.9155 / 0.9629 / 0.885         0.9198 / 0.9624 / 0.8845
-   startup_supply at 0.3 V peak (us)                22.98 / 48.2 / 22.9             22.97 / 48.15 / 22.94
-   startup_supply at 0.8 V peak (us)                23.1 / 48.1 / 23.0              23.11 / 48.06 / 22.96
-   startup_pd at 0.3 V peak (us)                    22.97 / 48.2 / 48.0             22.96 / 48.15 / 48.03
-   startup_pd at 0.8 V peak (us)                    22.9 / 48.0 / 47.9              22.93 / 47.96 / 47.94
-   active supply_ua at 0.3 / 0.8 V peak, tt         0.411 / 0.436                   0.4113 / 0.4364
-   modulated_ua at 0.3 V peak                       0.560 / 0.490 / 0.799           0.5606 / 0.4911 / 0.7983
-   modulated_ua at 0.8 V peak                       0.586 / 0.508 / 0.823           0.5870 / 0.5096 / 0.8213
+   delay at 0.3 V peak (us)                         0.9155 / 0.9629 / 0.8850        0.9198 / 0.9624 / 0.8845
+   startup_supply at 0.3 V peak (us)                22.98 / 48.16 / 22.95           22.97 / 48.15 / 22.94
+   startup_supply at 0.8 V peak (us)                23.10 / 48.07 / 22.95           23.11 / 48.06 / 22.96
+   startup_pd at 0.3 V peak (us)                    22.97 / 48.16 / 48.04           22.96 / 48.15 / 48.03
+   startup_pd at 0.8 V peak (us)                    22.90 / 47.97 / 47.92           22.93 / 47.96 / 47.94
+   active supply_ua at 0.3 / 0.8 V peak, tt         0.4112 / 0.4358                 0.4113 / 0.4364
+   modulated_ua at 0.3 V peak                       0.5598 / 0.4901 / 0.7987        0.5606 / 0.4911 / 0.7983
+   modulated_ua at 0.8 V peak                       0.5855 / 0.5084 / 0.8229        0.5870 / 0.5096 / 0.8213
    pd_current at ff_hot (nA)                        3.54                            3.54
-   bias_startup (us)                                15.2 / 15.9 / 7.8               15.23 / 15.85 / 7.79
-   detector_match at 0.3 V peak (%)                 2.77 / 2.27 / 5.11              2.78 / 2.42 / 5.15
-   detector_match at 0.8 V peak (%)                 run D worst 2.77 / 2.43 / --    2.05 / 2.35 / 2.33
-   trim_decision at code 5 (us)                     9.05                            9.047
+   bias_startup (us)                                15.23 / 15.85 / 7.79            15.23 / 15.85 / 7.79
+   detector_match at 0.3 V peak (%)                 2.77 / 2.27 / 5.11              2.73 / 2.43 / 5.14
+   detector_match at 0.8 V peak (%)                 2.24 / 2.43 / 2.31              2.09 / 2.37 / 2.30
+   trim_decision at code 5 (us)                     9.047                           9.047
    offset sigma at 0.1 V, tt, 30 samples (mV)       4.29                            4.27
    offset sigma at VDD - 0.1 V, tt (mV)             4.09                            4.09
    built-in offset less 3 sigma, worst (mV)         9.78 (ss_cold, 0.1 V)           9.82 (ss_cold, 0.1 V)
@@ -1279,17 +1277,17 @@ Figures before and after the cut
    crossings decision_spread, binding end (us)      12.086 / 11.870 / 6.811         12.087 / 11.871 / 6.811
    decision_sigma at the crossings (%)              1.183 / 1.163 / 2.040           1.184 / 1.164 / 2.043
    slicer_offset_sigma, slicer alone (mV)           5.44 / 6.54 / 5.25              5.43 / 6.52 / 5.25
-   reset_pulse, comparator_delay (us)               unchanged benches               0.045 / 0.069 / 0.020,
-                                                                                    2.37 / 2.59 / 2.34
+   reset_pulse (us)                                 0.045 / 0.069 / 0.020           0.045 / 0.069 / 0.020
+   comparator_delay (us)                            2.37 / 2.59 / 2.34              2.37 / 2.59 / 2.34
    ===============================================  ==============================  ==============================
 
    Every figure of a row moved by less than its resolution: at most 4.3 ns of delay at
-   0.3 V peak, 0.1 us of start-up, 1.5 ns of decision time and 0.5% of supply current.
-   ``detector_match`` moved by at most 0.19 points against run E's 20 ps runs, where the
-   bench resolves it to about 0.3 points (second cut). The delays of ``slicer_delay`` moved
-   by up to 17 ns a sample at ss_cold, because the old bench read the output edge on a
-   20 ns grid. The supply peak of the start-up bench, which no row judges, is a spike that
-   the time grid samples, and moved by up to 9% (see the second cut).
+   0.3 V peak, 0.03 us of start-up, 1.5 ns of decision time and 0.3% of supply current.
+   ``detector_match`` moved by at most 0.16 points, where the bench resolves it to about
+   0.3 points (second cut). The delays of ``slicer_delay`` moved by up to 17 ns a sample at
+   ss_cold, because the old bench read the output edge on a 20 ns grid. The supply peak of
+   the start-up bench, which no row judges, is a spike that the time grid samples, and
+   moved by up to 9% (see the second cut).
 
 Whole run
    Run E, the clean-clone ``.ci/run`` of commit e4a8375 with an empty HOME on 8 cores,
@@ -1346,3 +1344,41 @@ Whole run
    read 171, 202 and 254 CPU-minutes, so the machine's own spread is larger than the margin
    to a third, and without a side-by-side run of the old tree here the ratio is known only
    to lie between about 0.26 and 0.38.
+
+   Runs E to H ran on one machine; the runs below ran on another of the same kind (8 cores,
+   AMD EPYC), in a later session. Run I is the clean-clone ``.ci/run`` of commit d9f1b31,
+   the tree before any cut, and run J the clean-clone ``.ci/run`` of commit 17d9d79, after
+   the third cut, started 20 s after run I ended, each alone on the machine, run as CI runs
+   it (shared/ copied beside the clone, a fresh HOME, CI=true). Run I exited 0 after
+   29.8 minutes (1787 s) with 224 CPU-minutes (13,438 s) of user time; its ``.ci/run`` has
+   no ``make demo``. Run J exited 0 after 10.1 minutes (606 s) with 63 CPU-minutes (3,766 s)
+   of user time, ``make demo`` included: 0.28 of run I. Both ended crossings, demod and
+   discrim OPEN and integ and slicer PASS, with the demod fault caught, and run J's
+   ``make demo`` decoded the pattern with 0 errors. The ngspice CPU time of each bench, read
+   every second from the ngspice processes of each run:
+
+   .. table:: ngspice CPU time in the whole run, run I (before the cuts) against run J
+
+      ====================  ======  =============  ===========  =============  ===========  =======
+      bench                 runs    run I, all     longest      run J, all     longest      J / I
+      ====================  ======  =============  ===========  =============  ===========  =======
+      detector              6       2341 s         495 s        276 s          65 s         0.12
+      decode                15      4000 s         321 s        1122 s         94 s         0.28
+      startup               6       2904 s         506 s        394 s          76 s         0.14
+      active                6       1624 s         296 s        366 s          71 s         0.23
+      decision, crossings   90      813 s          13 s         521 s          7 s          0.64
+      decision, demod       90      766 s          12 s         333 s          6 s          0.43
+      slicer                90      296 s          4 s          146 s          2 s          0.49
+      offset                90      341 s          5 s          161 s          3 s          0.47
+      the rest              12      95 s           25 s         92 s           21 s         0.97
+      ``make demo`` decode  1                                   67 s           67 s
+      all ngspice                   13,179 s                    3,479 s                     0.26
+      ====================  ======  =============  ===========  =============  ===========  =======
+
+   No run of run J took more than 94 s of CPU time, where signoff's 30-minute time-out
+   allows 300 s for a sixth. The same decks took far more CPU time on other machines and
+   days: run J's benches took 0.3 to 0.5 of their time in run F (``decode`` 1122 against
+   3116 s, ``startup`` 394 against 1151 s), and an old ``startup`` run that took 28 minutes
+   where the sign-off first failed took 506 s in run I. The machine of a session, or the
+   day, thus moves every figure by two to three times, and only runs that stand side by side
+   give a ratio.

@@ -330,16 +330,16 @@ clean-clone ``.ci/run`` of commit e4a8375, the first with the shortened benches.
      - Every bench shortened or stepped more coarsely with its figures compared at every
        corner (design notes, bench cost on the extracted core); in a second cut the
        start-up bench became two transients, the channel benches took a 7 ns step and the
-       detector trtol = 30 with a 40 ps step (design notes, second cut).
-     - Run E: ``.ci/run`` exited 0 after 39.5 minutes on 8 cores with 269 CPU-minutes of
-       user time (0.41 of an estimated 660 before). Run F, after the second cut: 30.8
-       minutes and 202 CPU-minutes (0.31), every figure within its resolution of the old
-       one, the longest run a ``detector`` run of 569 s of CPU. Run G (commit 7f42fe5):
-       25.4 minutes and 171 CPU-minutes. Run H (commit 09156ce): 36.8 minutes and
-       254 CPU-minutes (0.38), the same figures. Not met in full: a third is not shown
-       against the machine's spread, and the ``detector`` runs at 0.8 V peak are over
-       5 minutes here in every run (405 to 791 s), with others over it in run H
-       (``bench_cost`` in signoff/pending).
+       detector trtol = 30 with a 40 ps step (design notes, second cut); in a third cut
+       the detector bench runs the bias cell's operating point, the 20 MHz detector and
+       the 869 MHz detector as three ngspice runs, each detector from ideal sources of the
+       bias cell's currents (design notes, third cut).
+     - Runs E to H (one machine) took 171 to 269 CPU-minutes against an estimated 660
+       before, with ``detector`` runs of up to 791 s. Side by side on one machine (design
+       notes, Whole run): run I, the clean-clone ``.ci/run`` of commit d9f1b31 before the
+       cuts, 29.8 minutes and 224 CPU-minutes; run J, commit 17d9d79 after the third cut,
+       10.1 minutes and 63 CPU-minutes (0.28), every figure within its resolution of run
+       I's, the longest run a ``decode`` run of 94 s of CPU. Met.
    * - E3
      - ``modulated_current`` 0.823 uA at ff_hot and 0.8 V peak, and a 5.7 fF clock kick on
        RAMP that the trim code rests on.

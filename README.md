@@ -20,8 +20,8 @@ RF --[envdet]-- ENV --[tgmux]-- ENVM --+---------------- INP [slicer] OUT --buff
 Every block is a transistor schematic. The slicer, the integrator and the discriminator are
 also drawn by `layout/draw.py` and pass the kit's DRC (KLayout and Magic) and LVS. The
 channel rows simulate these three cells extracted from their layouts (capacitance), with
-`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run F, the
-clean-clone `.ci/run` of commit 497056b (2026-12-23), with the benches of the second cut
+`envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run J, the
+clean-clone `.ci/run` of commit 17d9d79 (2026-12-23), with the benches of the third cut
 described in the design notes. `signoff` labels
 its channel rows "on the schematic" although the drawn cells were extracted; that is listed
 as a tool item in `signoff/pending`.
@@ -38,7 +38,7 @@ as a tool item in `signoff/pending`.
 | active current (`active_current`) | 0.8 uA | 0.411 / 0.436 uA at 0.3 / 0.8 V peak | channel, tt | yes |
 | power-down current (`pd_current`) | 20 nA | 3.54 nA | channel, ff_hot | yes |
 | bias start-up (`bias_startup`) | 20 us | 15.2 / 15.9 / 7.8 us | bias with the extracted integrator and discriminator | yes |
-| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.78 / 2.42 / 5.15% | schematic, worst amplitude | yes |
+| detector match, 869 against 20 MHz (`detector_match`) | 10% | 2.73 / 2.43 / 5.14% | schematic, worst amplitude | yes |
 | decision time at the committed code 5 (`trim_decision`) | 9.0 to 9.8 us | 9.05 us | extracted integ and discrim, tt | yes |
 | model delay against the transistors (`model_delay`) | 15% | not built | | open |
 | test-mode logic bench, reset test and flow | | not built | | open |
@@ -70,7 +70,7 @@ CI prints. The design notes (doc/design_notes.rst) give the block runs behind ea
 and doc/design_review.rst gives the test or run for each finding of the design review.
 
 The layouts are in doc/layout_slicer.png, doc/layout_integ.png and doc/layout_discrim.png.
-Their areas are 12,763, 32,606 and 64,470 um2 (run F).
+Their areas are 12,763, 32,606 and 64,470 um2 (run J).
 
 ## Set-up and use
 
@@ -85,13 +85,14 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS` is 
 | `make demo` | installs the Python packages, decodes the four-symbol pattern at typical (0.3 V peak, change it with `VPK=0.8`) and lists each gap, its `CLK` rise and the decoded bit |
 | `make test` | installs the Python packages, runs the measurement tests, draws the core cells, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make demo` draws the core cells and runs one `decode` run, about 3 minutes of CPU time.
-`make test` is what `.ci/run` calls, followed by `make demo`. In run F, on 8 cores, `.ci/run`
-took 30.8 minutes of wall time and 202 CPU-minutes (12,133 s) of user CPU time, and its
-longest ngspice run took about 9.5 minutes of CPU time (a `detector` run at ss_cold and
-0.8 V peak). Run G, the same on commit 7f42fe5, took 25.4 minutes and
-171 CPU-minutes, and run H on commit 09156ce took 36.8 minutes and 254 CPU-minutes, its
-longest run a `detector` run of about 13 minutes of CPU time: the machine's own spread. On a machine with 2 cores expect about half of the CPU time as wall time.
+`make demo` draws the core cells and runs one `decode` run, 1 to 3 minutes of CPU time.
+`make test` is what `.ci/run` calls, followed by `make demo`. In run J, a clean clone of
+commit 17d9d79 on 8 cores, `.ci/run` took 10.1 minutes of wall time and 63 CPU-minutes
+(3,766 s) of user CPU time, and its longest ngspice run took 94 s of CPU time (a `decode`
+run at ss_cold and 0.8 V peak). The tree before the bench cuts, commit d9f1b31, took
+29.8 minutes and 224 CPU-minutes on the same machine just before it (run I). On other days
+the same decks took two to three times more CPU time on a machine of the same kind (the
+design notes, Whole run). On a machine with 2 cores expect about half of the CPU time as wall time.
 
 While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make layout`
 draws the slicer, integrator and discriminator into build/layout, and `make sweeps` runs the
