@@ -1382,3 +1382,17 @@ Whole run
    where the sign-off first failed took 506 s in run I. The machine of a session, or the
    day, thus moves every figure by two to three times, and only runs that stand side by side
    give a ratio.
+
+   Runs K and L are the same two commits again, started together on the same machine, so
+   that 16 ngspice runs shared the 8 cores. Run L (commit 17d9d79) exited 0 after
+   30.3 minutes with 108 CPU-minutes (6,466 s) of user time, its longest run a ``decode``
+   run of 179 s of CPU. Run K (commit d9f1b31) exited 0 after 56.0 minutes with
+   309 CPU-minutes (18,555 s), its longest run a ``startup`` run of 737 s. Both ended as
+   runs I and J. By their totals run L is 0.35 of run K, but the two did not share the
+   load alike: run L ran beside run K for all of its 30 minutes, and run K ran its last
+   26 minutes alone, so against their lone runs run L took 1.72 times run J's CPU time and
+   run K 1.38 times run I's. In the 30 minutes that both ran, run K finished its crossings
+   runs and 8 of its 15 ``decode`` runs (7,410 s of ngspice CPU in all), while run L
+   finished everything. The benches that both finished in that window read 0.26 of the
+   old CPU time a ``decode`` run (144 against 555 s) and 0.55 for the crossings' decision
+   runs (631 against 1147 s), against 0.28 and 0.64 between runs J and I.

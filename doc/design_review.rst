@@ -339,7 +339,10 @@ clean-clone ``.ci/run`` of commit e4a8375, the first with the shortened benches.
        notes, Whole run): run I, the clean-clone ``.ci/run`` of commit d9f1b31 before the
        cuts, 29.8 minutes and 224 CPU-minutes; run J, commit 17d9d79 after the third cut,
        10.1 minutes and 63 CPU-minutes (0.28), every figure within its resolution of run
-       I's, the longest run a ``decode`` run of 94 s of CPU. Met.
+       I's, the longest run a ``decode`` run of 94 s of CPU. Started together (runs K
+       and L), the new tree took 0.35 of the old one's CPU time by the totals, with its
+       whole run beside the old one's and the old one's last 26 minutes alone, and
+       0.26 a ``decode`` run where both ran at once; its longest run took 179 s. Met.
    * - E3
      - ``modulated_current`` 0.823 uA at ff_hot and 0.8 V peak, and a 5.7 fF clock kick on
        RAMP that the trim code rests on.
