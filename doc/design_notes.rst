@@ -1396,3 +1396,8 @@ Whole run
    finished everything. The benches that both finished in that window read 0.26 of the
    old CPU time a ``decode`` run (144 against 555 s) and 0.55 for the crossings' decision
    runs (631 against 1147 s), against 0.28 and 0.64 between runs J and I.
+
+   Run M, the clean-clone ``.ci/run`` of commit 182b597 (run J's benches with these notes),
+   alone on the same machine, exited 0 after 8.6 minutes (517 s) with 56 CPU-minutes
+   (3,381 s) of user time, the same figures and verdicts as run J, and a longest run of
+   86 s of CPU (``startup`` at ss_cold and 0.8 V peak).
