@@ -24,7 +24,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-PARTS = ("detector_bias", "detector_20", "detector_869")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|checkvalid|no such vector",
                    re.IGNORECASE)
 
