@@ -1234,9 +1234,9 @@ Third cut: the detector bench in three parts
    measurement reads the two runs from two files on a common grid and fails if their gaps
    start more than 1 ns apart.
 
-   Single ``signoff sim`` runs of commit a9a0518, six at a time on the 8 cores, read
-   ``error_pct`` 2.73, 2.43 and 5.14% at 0.3 V peak and 2.09, 2.37 and 2.30% at 0.8 V peak
-   (tt, ss_cold, ff_hot), against 2.78, 2.42 and 5.15% and 2.05, 2.35 and 2.33% in run F:
+   Single ``signoff sim`` runs of commit a9a0518, on the schematics of the detector and the
+   bias cell, six at a time on the 8 cores, read ``error_pct`` 2.73, 2.43 and 5.14% at
+   0.3 V peak and 2.09, 2.37 and 2.30% at 0.8 V peak (tt, ss_cold, ff_hot), against 2.78, 2.42 and 5.15% and 2.05, 2.35 and 2.33% in run F:
    every move is 0.05 points or less, inside the bench's resolution of about 0.3 points.
    In those runs the 869 MHz part's gap transient took 30 to 63 s and the 20 MHz part's
    4 to 6 s. Alone on the machine, a whole run at ss_cold and 0.8 V peak took 101 s of CPU
