@@ -1401,3 +1401,9 @@ Whole run
    alone on the same machine, exited 0 after 8.6 minutes (517 s) with 56 CPU-minutes
    (3,381 s) of user time, the same figures and verdicts as run J, and a longest run of
    86 s of CPU (``startup`` at ss_cold and 0.8 V peak).
+
+   Run N, the clean-clone ``.ci/run`` of commit 518c5ca (run M's tree with an unused name
+   dropped from the detector runner and this note's wording), alone on the same machine,
+   exited 0 after 9.8 minutes (590 s) with 65 CPU-minutes (3,903 s) of user time, the same
+   figures and verdicts as run J, and a longest run of 95 s of CPU (``startup`` at tt and
+   0.8 V peak).

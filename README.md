@@ -90,8 +90,9 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS` is 
 commit 17d9d79 on 8 cores, `.ci/run` took 10.1 minutes of wall time and 63 CPU-minutes
 (3,766 s) of user CPU time, and its longest ngspice run took 94 s of CPU time (a `decode`
 run at ss_cold and 0.8 V peak). The tree before the bench cuts, commit d9f1b31, took
-29.8 minutes and 224 CPU-minutes on the same machine just before it (run I). Run M, on
-commit 182b597 with the same benches, took 8.6 minutes and 56 CPU-minutes there. On other days
+29.8 minutes and 224 CPU-minutes on the same machine just before it (run I). Runs M and N, on
+commits 182b597 and 518c5ca with the same benches, took 8.6 and 9.8 minutes and 56 and
+65 CPU-minutes there, their longest runs 86 and 95 s. On other days
 the same decks took two to three times more CPU time on a machine of the same kind (the
 design notes, Whole run). On a machine with 2 cores expect about half of the CPU time as wall time.
 
