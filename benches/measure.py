@@ -382,6 +382,41 @@ def decision_time(time, clk, decision, supply):
     return NO_EDGE if len(after) == 0 else (after[0] - edges[0]) * 1e6
 
 
+def history(time, clk, decision, ramp, threshold, supply):
+    """Decisions of the two long periods that follow a run of short ones.
+
+    first_long_us and long_us run from each long period's CLK rise to the comparator's
+    next rise, before the next CLK rise. A rise within the first 2 us, the CLK pulse, is the
+    end of the period before and is skipped. shift_us is the first one's comparator delay (from RAMP passing ITH) less
+    the second one's, so a comparator that keeps the symbols before it shows up there
+    and the drift of the threshold does not.
+    """
+    level = 0.5 * supply[-1]
+    rises = crossings(time, clk, level, rising=True)
+    widths = np.diff(rises) * 1e6
+    long_periods = np.nonzero(widths > 0.5 * (SHORT_US + LONG_US))[0]
+    if len(long_periods) != 2 or long_periods[0] < 1 or long_periods[1] != long_periods[0] + 1:
+        raise MeasureError("the history stimulus needs short periods and then exactly two long ones")
+    if not np.all(np.abs(widths[:long_periods[0]] - SHORT_US) < 0.5):
+        raise MeasureError("a period before the long ones is not short")
+    outputs = crossings(time, decision, level, rising=True)
+    figures, delays = {}, []
+    for name, index in zip(("first_long_us", "long_us"), long_periods):
+        start, stop = rises[index], rises[index + 1]
+        begin = start + GAP_US * 1e-6
+        inside = (time > begin) & (time < stop)
+        passes = crossings(time[inside], ramp[inside] - threshold[inside], 0.0, rising=True)
+        later = outputs[(outputs > begin) & (outputs < stop)]
+        if len(passes) == 0 or len(later) == 0:
+            figures[name] = NO_EDGE
+            delays.append(None)
+            continue
+        figures[name] = (later[0] - start) * 1e6
+        delays.append((later[0] - passes[0]) * 1e6)
+    figures["shift_us"] = NO_EDGE if None in delays else delays[0] - delays[1]
+    return figures
+
+
 def trim(times, code):
     """Decision time at the committed code, its margins, and the code that should be committed.
 
@@ -548,6 +583,10 @@ def run(bench, folder):
             time, clk, decision, supply = load(os.path.join(folder, f"trim_{code}.dat"), "v(clk)", "decision", "v(vb)")
             times.append(decision_time(time, clk, decision, supply))
         figures = trim(times, committed_code(TRIM_CODE_FILE))
+    elif bench == "history":
+        time, clk, decision, ramp, threshold, supply = load(
+            path, "v(clk)", "v(xdsc.comparator_output)", "v(ramp)", "v(ith)", "v(vb)")
+        figures = history(time, clk, decision, ramp, threshold, supply)
     elif bench == "modulated":
         path = os.path.join(folder, "active.dat")
         time, envelope, clk, supply, current = load(path, "v(envsrc)", "v(clk)", "v(vb)", "i(vsense)")
