@@ -15,8 +15,7 @@ XMNS SOURCE HOLDB FEED VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=
 XMPD SOURCE SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; diode unit
 XMTA TAIL SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; tail unit
 XMTB TAIL SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; tail unit
-XMGS FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 20 nA load of the gain stage with its twin, since FLIP's slew is most of the delay
-XMGS2 FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; gain stage load
+XMGS FLIP SOURCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=11 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 18 nA load of the gain stage, since FLIP's slew is most of the delay; one short device, so little channel charge kicks SOURCE when FLIP swings
 
 * R_th, base and binary trim segments
 * I_t from the integrator's array sets V_th = I_t R_th near 0.15 V; a high bit opens its switch and adds its segment
@@ -60,10 +59,13 @@ XM2 DECIDE RAMP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=
 
 * mirror load, one high-impedance node
 * No cross-coupling and no second mirror, because a latched load depends on history and a
-* slow PMOS fold added microseconds of delay.
+* slow PMOS fold added microseconds of delay. LEFT carries nanoamperes until RAMP nears ITH
+* and holds its level for tens of microseconds, so XMEQ joins it to DECIDE while CLK is high
+* and every ramp starts from one state, whatever the symbols before it.
 XM3 LEFT LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, long and narrow, so 64 um2 of gate on LEFT gives 0.6 mV sigma
 XM4 DECIDE LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror output
 XM6 DECIDE DECIDE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; takes the excess, so DECIDE stays near 0.45 V and XM2 never enters triode
+XMEQ LEFT CLKI DECIDE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equalizer, on as the master latch closes; 0.6 um, so its gate and drain columns clear each other in the comparator rows
 
 * gain stage and output
 * DECIDE only swings up to TAIL, so an NMOS stage with a current-source load restores the level

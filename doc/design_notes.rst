@@ -698,7 +698,8 @@ I_t, so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by
 plate. R_th is 17 base segments of res_high_po (W = 0.35 um, L = 160 um) with a binary trim
 of 36, 72 and 144 um, about 1.3% of the decision time a step. The comparator is a low-Vt
 PMOS pair with a mirror load and one high-impedance node, followed by an NMOS gain stage
-with a 20 nA load. Its tail and gain-stage load mirror from a gate SOURCE that is kicked to
+with an 18 nA load. While CLK is high an NMOS switch joins the mirror's diode node LEFT to the
+output node DECIDE, so every ramp starts the comparator from the same state. Its tail and gain-stage load mirror from a gate SOURCE that is kicked to
 VSS when HOLD falls, like the array gate below.
 
 The array gate holds about 4 pF, which its 2 nA diode cannot bring down from VDD in useful
@@ -844,28 +845,30 @@ Currents still settling after the boost
    try to 2.0 us at tt. The change was not kept.
 
    Because I_t/I_r is right from the first ramp, the decision time moves far less than the
-   currents. Runs of the decision bench's deck at 2 ns steps with a CLK rise every 12.5 us
-   from 16 us on (nominal, code 5, extracted cells) give the decision times below, from the
-   first CLK rise whose ramp starts after the boost to 180 us. They move by 3 to 5% while
-   the currents settle, towards the settled value of the trim bench. The nominal decision
-   stays inside the window of 6.5 to 12.25 us throughout, but at rc_high_hot the first
-   decision after the boost comes only 0.1 us inside the long end, and at ff_cold the
-   decisions drift towards the short end as the currents settle. The decision bench takes
-   its single ramp at 60 us, so it sees neither extreme, and ``mirror_settling`` stays open.
-   The ff_cold run also gave one decision of 6.93 us at 153.5 us, between 7.27 and 7.24 us,
-   which has not been traced.
+   currents. A copy of the history bench's deck with a CLK rise every 12.5 us from 16 us to
+   178.5 us (nominal, code 3, extracted cells, the decision bench's tolerance) gives the
+   decision times below. From the second decision on they move by 1 to 3% while the
+   currents settle, towards the settled value of the trim bench. Where the threshold current
+   is still several times its final value, ITH stands above the level at which the idle RAMP
+   is clamped, and a ramp makes no decision at all: at rc_high_hot the ramp from 16 us, and
+   at ff_rc_high_hot the ramps from 16 and 28.5 us, where ITH starts near 0.9 V. There the
+   ramp from 41 us decides at 12.47 us, so a long symbol that soon after the supply ramp
+   reads as short, and ``mirror_settling`` stays open. The decision bench
+   takes its single ramp at 60 us and the history bench its long ramps from 95 us, so
+   neither sees it.
 
    .. table:: Nominal decision time while the mirrors settle (us)
 
-      ===========  ==========  ==========  ============  ===========================
-      corner       first       at 66 us    at 178.5 us   settled (trim bench, 2 ns)
-      ===========  ==========  ==========  ============  ===========================
-      tt           9.43        9.38        9.17          9.09
-      ss_cold      10.81       10.81       10.76         n.a.
-      ff_hot       8.04        7.86        7.64          n.a.
-      rc_high_hot  12.16       11.78       11.60         n.a.
-      ff_cold      7.54        7.44        7.20          n.a.
-      ===========  ==========  ==========  ============  ===========================
+      ==============  ====================  ==========  ==========  ===========================
+      corner          first (its CLK rise)  at 66 us    at 166 us   settled (trim bench)
+      ==============  ====================  ==========  ==========  ===========================
+      tt              9.12 (16 us)          9.19        9.10        9.05
+      ss_cold         10.95 (28.5 us)       10.58       10.54       n.a.
+      ff_hot          7.77 (16 us)          7.61        7.53        n.a.
+      rc_high_hot     11.60 (28.5 us)       11.41       11.32       n.a.
+      ff_cold         8.30 (16 us)          7.19        7.12        n.a.
+      ff_rc_high_hot  12.47 (41 us)         11.59       11.37       n.a.
+      ==============  ====================  ==========  ==========  ===========================
 
 Tap columns on device columns
    The first drawing tied each tap strip to its track from the strip's centre, which fell on
@@ -903,9 +906,11 @@ Comparator delay across corners
    spread 0.23 us); a W = 2 um, L = 16 um load gave 1.97, 2.07 and 1.96 us (schematic, 0.11
    us); the drawn cell with the 20 nA gain stage gave 2.46, 2.76 and 2.41 us (extracted,
    0.35 us), and with the guarded wiring and trim code 3 it gives 2.34, 2.56 and 2.31 us
-   (extracted, 0.25 us). With the shields, the kick on SOURCE and trim code 5 it gives
-   2.37, 2.59 and 2.34 us (extracted, 0.25 us), so tt now also lies just above the window of
-   2.27 to 2.37 us. The slow corner is slower in every case. This is open. The reset pulse
+   (extracted, 0.25 us). With the shields, the kick on SOURCE and trim code 5 it gave
+   2.37, 2.59 and 2.34 us (extracted, 0.25 us). With the equalizer and the single L = 11 um
+   gain-stage load (see the note on the long symbol read as short) it gives 2.30, 2.48 and
+   2.27 us (extracted, 0.21 us), so ss_cold lies above the window of 2.27 to 2.37 us.
+   The slow corner is slower in every case. This is open. The reset pulse
    is 0.045, 0.069 and 0.020 us (``reset`` in signoff/integ.toml, extracted).
 
 Tail mirror gate beside the latch
@@ -984,9 +989,9 @@ Decision spread on the extracted cells
 Trim step on the extracted netlist
    With 40 um steps the extracted decision time moved by 0.11 to 0.14 us a code at tt, up to
    1.53% of it. The steps are 36 um, which gives 0.09 to 0.12 us (at most 1.4%). The
-   committed code is 5, chosen on the extracted cells in a run of the trim bench's deck at
-   2 ns steps (see the next note), where codes 3 to 6 decide at 8.88, 8.97, 9.09 and
-   9.18 us.
+   committed code was then 5, chosen on the extracted cells in a run of the trim bench's
+   deck at 2 ns steps (see the next note), where codes 3 to 6 decide at 8.88, 8.97, 9.09
+   and 9.18 us. It is now 3 (see the note on the long symbol read as short).
 
 Decision time that moved with the time step
    The trim and decision benches run at most 20 ns steps, but the reset pulse lasts about
@@ -1049,6 +1054,52 @@ Clock kick on RAMP
    on the charge a gap, in the supply current notes) removes the kick and gives 9.80 us at
    code 5. The kick is still in the product, and the trim code rests on it, which is
    listed in the open items.
+
+Long symbol read as short after a run of short ones
+   The whole channel, started by a 5 us supply ramp and sent ten short symbols and then
+   long ones, read the first long symbol as short at ff, 1.95 V, 70 C and at tt, 1.5 V,
+   70 C, both with res and cap high (extracted core, code 5). The ``history`` bench
+   (``bias``, ``integ`` and ``discrim`` from the supply ramp, twelve short CLK periods from
+   20 us and then two long ones of 14 us) showed it on the same cells: the first long
+   decision came 0.66 us later than the long one after it at ff_rc_high_hot (12.34 against
+   11.73 us) and 0.20 to 0.53 us later at the other corners and crossings. ``decode`` had no
+   error at rc_high_hot and ff_rc_high_hot, because it starts from an operating point with
+   the mirrors settled.
+
+   The cause was the mirror's diode node LEFT. It carries only the current of the ITH-side
+   device, a fraction of a nanoampere until RAMP nears ITH, and on 0.3 pF of gate it keeps
+   its level for tens of microseconds. A ramp that crossed left LEFT at the level of the
+   whole tail current (0.45 V at ff_rc_high_hot) at the next CLK rise, while ten ramps that
+   did not cross let it sink to 0.32 V, and the comparator then tripped 0.4 to 0.7 us later.
+   A smaller part came from SOURCE: FLIP's swing after a decision moved the channel charge
+   of the two W = 0.55 um, L = 20 um gain-stage loads onto it, and the tail current took
+   about 5 us to recover.
+
+   Three repairs were tried in block runs with the discriminator's schematic (the same
+   bench at ff_rc_high_hot, tt and ss_cold). A 5 nA bleed from the tail into LEFT and
+   DECIDE left a shift of 0.14 to 0.21 us. The mirror's diode on the RAMP side removed the
+   shift (under 0.05 us), but its output node idled at 0 V and the decision came 1.9 us
+   later at tt. An NMOS switch XMEQ that joins LEFT to DECIDE while CLK is high left 0.03
+   to 0.05 us, and 0.01 to 0.04 us with one W = 0.55 um, L = 10 um load in place of the two
+   long ones.
+
+   Drawn next to XM3, XMEQ put 10 fF more of wire on CLKI, and the supply current with a gap
+   every 6.25 us rose from 0.798 to 0.802 uA at ff_hot and 0.3 V peak, over the 0.8 uA of
+   ``modulated_current``, with the steady current unchanged (``signoff sim
+   signoff/demod.toml active --corner ff_hot``). XMEQ now sits at the right end of its row,
+   next to the spines, which leaves 5.7 fF more on CLKI, and the load is one W = 0.55 um,
+   L = 11 um device (18 nA), which gives 0.796 uA. The load slowed the decision by 0.15 us
+   at tt, and the trim bench then named code 3 (9.05 us), which is now committed.
+
+   That is the circuit now. Extracted at code 5, before the code was chosen again, the
+   history bench gave a shift of 0.011 to 0.024 us at every corner and crossing, and the
+   first long decision came at 11.59 us at ff_rc_high_hot and 11.54 us at rc_high_hot
+   (``signoff sim signoff/demod.toml history`` and the same on signoff/crossings.toml). The
+   figures at code 3 are in the README. XMEQ turns on with CLKI, as the master latch
+   closes, and after a decision the comparator output falls 0.44 to 1.5 us later (the same
+   runs at tt, ss_cold and ff_hot). Rows ``decision_after_shorts`` and ``decision_history``
+   hold the case at every corner and crossing, and ``decode_rc_high`` runs the channel at
+   rc_high_hot and ff_rc_high_hot.
 
 Benches
 -------

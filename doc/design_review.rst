@@ -254,7 +254,7 @@ Review of the first cut
    * - C8
      - The trim centres the decision at tt but cannot absorb the process spread.
      - minor
-     - The committed code 5 is one code for every part, chosen on the extracted netlist.
+     - The committed code is one code for every part, chosen on the extracted netlist.
      - ``trim`` (run C): 8.50 to 9.26 us over the eight codes at tt, 9.05 us at code 5.
 
 Review of the revised plan
@@ -383,3 +383,23 @@ clean-clone ``.ci/run`` of commit e4a8375, the first with the shortened benches.
      - Run E: ``make demo`` decoded the pattern from the fresh clone (173 s of ngspice CPU
        time, 0 errors, delay 0.918 us at tt and 0.3 V peak); run F the same way (191 s,
        0 errors, 0.920 us).
+
+Runs at the crossings
+---------------------
+
+Channel runs of the drawn core at the crossings that the specification's ranges allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run, and its state
+   * - X1
+     - 70 C, res and cap high: the first long symbol after ten short ones read as short.
+     - serious
+     - XMEQ joins LEFT to DECIDE while CLK is high.
+     - ``history`` rows ``decision_after_shorts`` and ``decision_history``, ``decode_rc_high``; met.

@@ -9,9 +9,11 @@ PAIR_DEVICES = {"A": ("TAIL", "ITH", "LEFT"), "B": ("TAIL", "RAMP", "DECIDE")}
 
 # the comparator's other devices in the order drawn, beside the pair so that its slow nodes
 # stay short: the tail left of the pair, the gain stage and output at the right end
+# XMEQ sits last, next to the spines. Placed beside XM3 it put 10 fF more of wire on CLKI,
+# whose charge every gap raised the supply current by 3.6 nA at ff_hot.
 CORE_LEFT = ["XMPD", "XMTA", "XMTB"]
-CORE_RIGHT = ["XMO1P", "XMO2P", "XMGS", "XMGS2"]
-CORE_N = ["XM3", "XM4", "XM6", "XMHD", "XM5", "XMHF", "XMO1N", "XMO2N"]
+CORE_RIGHT = ["XMO1P", "XMO2P", "XMGS"]
+CORE_N = ["XM3", "XM4", "XM6", "XMHD", "XM5", "XMHF", "XMO1N", "XMO2N", "XMEQ"]
 CORE = set(CORE_LEFT + CORE_RIGHT + CORE_N)
 
 # R_th bank, left to right: B base segment in chain order, 2, 1 and 0 the trim segments of
