@@ -70,8 +70,8 @@ XMEQ LEFT CLKI DECIDE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.12
 * gain stage and output
 * DECIDE only swings up to TAIL, so an NMOS stage with a current-source load restores the level
 XM5 FLIP DECIDE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 19 times XM6, so it trips once XM6 carries under 0.3 nA
-XMO1P FLIPB FLIP VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.6 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 0.6 um, so its gate and drain columns clear each other in the comparator rows
-XMO1N FLIPB FLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.6 um, so its gate and drain columns clear each other in the comparator rows
+XMO1P FLIPB FLIP VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 1 um, to limit the crossbar current while FLIP rises slowly at the end of a short symbol at ff_hot
+XMO1N FLIPB FLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 um, to limit the crossbar current
 XMO2P comparator_output FLIPB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.6 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 0.6 um, so its gate and drain columns clear each other in the comparator rows
 XMO2N comparator_output FLIPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.6 um, so its gate and drain columns clear each other in the comparator rows
 

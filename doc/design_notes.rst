@@ -851,9 +851,9 @@ Currents still settling after the boost
    currents settle, towards the settled value of the trim bench. Where the threshold current
    is still several times its final value, ITH stands above the level at which the idle RAMP
    is clamped, and a ramp makes no decision at all: at rc_high_hot the ramp from 16 us, and
-   at ff_rc_high_hot the ramps from 16 and 28.5 us, where ITH starts near 0.9 V. There the
-   ramp from 41 us decides at 12.47 us, so a long symbol that soon after the supply ramp
-   reads as short, and ``mirror_settling`` stays open. The decision bench
+   at ff_rc_high_hot the ramps from 16, 28.5 and 41 us, where ITH starts near 0.9 V. A long
+   symbol that soon after the supply ramp reads as short, and ``mirror_settling`` stays
+   open. The decision bench
    takes its single ramp at 60 us and the history bench its long ramps from 95 us, so
    neither sees it.
 
@@ -862,12 +862,12 @@ Currents still settling after the boost
       ==============  ====================  ==========  ==========  ===========================
       corner          first (its CLK rise)  at 66 us    at 166 us   settled (trim bench)
       ==============  ====================  ==========  ==========  ===========================
-      tt              9.12 (16 us)          9.19        9.10        9.05
-      ss_cold         10.95 (28.5 us)       10.58       10.54       n.a.
-      ff_hot          7.77 (16 us)          7.61        7.53        n.a.
-      rc_high_hot     11.60 (28.5 us)       11.41       11.32       n.a.
-      ff_cold         8.30 (16 us)          7.19        7.12        n.a.
-      ff_rc_high_hot  12.47 (41 us)         11.59       11.37       n.a.
+      tt              9.15 (16 us)          9.23        9.13        9.08
+      ss_cold         10.98 (28.5 us)       10.60       10.57       n.a.
+      ff_hot          7.81 (16 us)          7.67        7.57        n.a.
+      rc_high_hot     11.63 (28.5 us)       11.45       11.36       n.a.
+      ff_cold         8.35 (16 us)          7.27        7.17        n.a.
+      ff_rc_high_hot  11.80 (53.5 us)       11.64       11.43       n.a.
       ==============  ====================  ==========  ==========  ===========================
 
 Tap columns on device columns
@@ -907,9 +907,10 @@ Comparator delay across corners
    us); the drawn cell with the 20 nA gain stage gave 2.46, 2.76 and 2.41 us (extracted,
    0.35 us), and with the guarded wiring and trim code 3 it gives 2.34, 2.56 and 2.31 us
    (extracted, 0.25 us). With the shields, the kick on SOURCE and trim code 5 it gave
-   2.37, 2.59 and 2.34 us (extracted, 0.25 us). With the equalizer and the single L = 11 um
-   gain-stage load (see the note on the long symbol read as short) it gives 2.30, 2.48 and
-   2.27 us (extracted, 0.21 us), so ss_cold lies above the window of 2.27 to 2.37 us.
+   2.37, 2.59 and 2.34 us (extracted, 0.25 us). With the equalizer, the single L = 11 um
+   gain-stage load and the L = 1 um output inverter (see the note on the long symbol read
+   as short) it gives 2.33, 2.51 and 2.32 us (extracted, 0.19 us), so ss_cold lies above
+   the window of 2.27 to 2.37 us.
    The slow corner is slower in every case. This is open. The reset pulse
    is 0.045, 0.069 and 0.020 us (``reset`` in signoff/integ.toml, extracted).
 
@@ -1087,19 +1088,23 @@ Long symbol read as short after a run of short ones
    every 6.25 us rose from 0.798 to 0.802 uA at ff_hot and 0.3 V peak, over the 0.8 uA of
    ``modulated_current``, with the steady current unchanged (``signoff sim
    signoff/demod.toml active --corner ff_hot``). XMEQ now sits at the right end of its row,
-   next to the spines, which leaves 5.7 fF more on CLKI, and the load is one W = 0.55 um,
-   L = 11 um device (18 nA), which gives 0.796 uA. The load slowed the decision by 0.15 us
-   at tt, and the trim bench then named code 3 (9.05 us), which is now committed.
+   next to the spines, which leaves 5.7 fF more on CLKI, and with one W = 0.55 um,
+   L = 11 um load (18 nA) the same run gave 0.796 uA at code 5. That load slowed the
+   decision by 0.15 us at tt, the trim bench named code 3, and the clean-clone run at
+   code 3 read 0.800 uA. At ff_hot the ramp passes ITH about 1 us before the end of a short
+   symbol, so FLIP starts to rise before the next CLK rise, and the earlier code let it
+   rise further through the output inverter's threshold. Two repairs were run at code 3 or
+   at the code the trim bench then named (active at ff_hot and 0.3 V peak, and
+   ``decision`` at ff_cold and rc_high_hot with 30 samples). A load of L = 12 um (17 nA) at
+   code 2 gave 0.796 uA, but a decision sigma of 2.41% at ff_cold. An output inverter of
+   L = 1 um in place of 0.6 um, with the 18 nA load at code 3, gave 0.797 uA and 1.81% at
+   ff_cold (0.91% at rc_high_hot). That is the circuit now, at code 3.
 
-   That is the circuit now. Extracted at code 5, before the code was chosen again, the
-   history bench gave a shift of 0.011 to 0.024 us at every corner and crossing, and the
-   first long decision came at 11.59 us at ff_rc_high_hot and 11.54 us at rc_high_hot
-   (``signoff sim signoff/demod.toml history`` and the same on signoff/crossings.toml). The
-   figures at code 3 are in the README. XMEQ turns on with CLKI, as the master latch
-   closes, and after a decision the comparator output falls 0.44 to 1.5 us later (the same
-   runs at tt, ss_cold and ff_hot). Rows ``decision_after_shorts`` and ``decision_history``
-   hold the case at every corner and crossing, and ``decode_rc_high`` runs the channel at
-   rc_high_hot and ff_rc_high_hot.
+   XMEQ turns on with CLKI, as the master latch closes, and after a decision the comparator
+   output falls 0.44 to 1.5 us later (history bench at tt, ss_cold and ff_hot, 18 nA load,
+   code 5). Rows ``decision_after_shorts`` and ``decision_history`` hold the case at every
+   corner and crossing, and ``decode_rc_high`` runs the channel at rc_high_hot and
+   ff_rc_high_hot. Their figures are in the README.
 
 Benches
 -------
