@@ -1463,3 +1463,14 @@ Whole run
    exited 0 after 9.8 minutes (590 s) with 65 CPU-minutes (3,903 s) of user time, the same
    figures and verdicts as run J, and a longest run of 95 s of CPU (``startup`` at tt and
    0.8 V peak).
+
+   Runs O and P were made on another machine of the same kind, as CI runs them (a clone,
+   the shared folder copied beside it, an empty HOME and CI=true), each alone on 8 cores.
+   Run O, commit b23f6e7, exited 0 after 36.2 minutes with 13,818 s of user time, and read
+   0.800 uA for ``modulated_current`` at ff_hot and 0.3 V peak (see the note on the long
+   symbol read as short). Run P, commit 3ee0831, exited 0 after 35.1 minutes with 13,396 s
+   of user time and a longest run of 284 s (``active`` at ss_cold and 0.8 V peak). Its
+   ``make demo`` decode took 173 s alone, against 94 s for run N's longest ``decode`` run under
+   full load, so this machine is about two to three times slower. Run P's ngspice logs give
+   11,845 s of analysis time, of which the ``history`` runs and the ``decode`` runs at the
+   crossings, added after run N, take 1,411 s.
