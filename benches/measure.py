@@ -387,9 +387,9 @@ def history(time, clk, decision, ramp, threshold, supply):
 
     first_long_us and long_us run from each long period's CLK rise to the comparator's
     next rise, before the next CLK rise. A rise within the first 2 us, the CLK pulse, is the
-    end of the period before and is skipped. shift_us is the first one's comparator delay (from RAMP passing ITH) less
-    the second one's, so a comparator that keeps the symbols before it shows up there
-    and the drift of the threshold does not.
+    end of the period before and is skipped. shift_us is the first one's comparator delay
+    (from RAMP passing ITH) less the second one's, so a comparator that keeps the symbols
+    before it shows up there and the drift of the threshold does not.
     """
     level = 0.5 * supply[-1]
     rises = crossings(time, clk, level, rising=True)
