@@ -691,16 +691,17 @@ First edge after PD release on the extracted slicer
 Integrator and discriminator
 ----------------------------
 
-The decision time is R_th C_i I_t/I_r plus the comparator's delay. I_r and I_t come from
-one array of 25 PMOS units (W = 2.5 um, L = 20 um, 2 nA each) in the integrator, which sends
-I_t to the discriminator on ITH. One unit is the array's diode, three give I_r and 21 give
-I_t, so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by 10 um
-plate. R_th is 17 base segments of res_high_po (W = 0.35 um, L = 160 um) with a binary trim
-of 36, 72 and 144 um, about 1.3% of the decision time a step. The comparator is a low-Vt
-PMOS pair with a mirror load and one high-impedance node, followed by an NMOS gain stage
-with an 18 nA load. While CLK is high an NMOS switch joins the mirror's diode node LEFT to the
-output node DECIDE, so every ramp starts the comparator from the same state. Its tail and gain-stage load mirror from a gate SOURCE that is kicked to
-VSS when HOLD falls, like the array gate below.
+The decision time is R_th C_i I_t/I_r plus the comparator's delay. I_r and I_t come from one
+array of 25 PMOS units (W = 2.5 um, L = 20 um, 2 nA each) in the integrator, which sends I_t
+to the discriminator on ITH. One unit is the array's diode, three give I_r and 21 give I_t,
+so the ratio rests on 150 and 1050 um2 of matched gate. C_i is one 10 um by 10 um plate.
+R_th is 17 base segments of res_high_po (W = 0.35 um, L = 160 um) with a binary trim of 36,
+72 and 144 um, about 1.3% of the decision time a step. The comparator is a low-Vt PMOS pair
+with a mirror load and one high-impedance node, followed by an NMOS gain stage with an 18 nA
+load. While CLK is high an NMOS switch joins the mirror's diode node LEFT to the output node
+DECIDE, so every ramp starts the comparator from the same state. Its tail and gain-stage
+load mirror from a gate SOURCE that is kicked to VSS when HOLD falls, like the array gate
+below.
 
 The array gate holds about 4 pF, which its 2 nA diode cannot bring down from VDD in useful
 time. When HOLD falls, a short kick pulls the gate to VSS, and for about 5 to 15 us (the
@@ -852,10 +853,9 @@ Currents still settling after the boost
    is still several times its final value, ITH stands above the level at which the idle RAMP
    is clamped, and a ramp makes no decision at all: at rc_high_hot the ramp from 16 us, and
    at ff_rc_high_hot the ramps from 16, 28.5 and 41 us, where ITH starts near 0.9 V. A long
-   symbol that soon after the supply ramp reads as short, and ``mirror_settling`` stays
-   open. The decision bench
-   takes its single ramp at 60 us and the history bench its long ramps from 95 us, so
-   neither sees it.
+   symbol sent that soon after the supply ramp reads as short, and ``mirror_settling``
+   stays open. The decision bench takes its single ramp at 60 us and the history bench its
+   long ramps from 95 us, so neither sees it.
 
    .. table:: Nominal decision time while the mirrors settle (us)
 
