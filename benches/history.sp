@@ -32,18 +32,8 @@ xtrim0 trim0_src 0 0 vb vb TRIM0 sky130_fd_sc_hd__buf_2
 xtrim1 trim1_src 0 0 vb vb TRIM1 sky130_fd_sc_hd__buf_2
 xtrim2 trim2_src 0 0 vb vb TRIM2 sky130_fd_sc_hd__buf_2
 
-* bias, integrator and discriminator with the top level's wire loads
-xbias PD HOLD nc_det nc_slc IBINT IBDSC VDD 0 bias
-xint CLK RAMP ITH IBINT HOLD VDD 0 integ
-xdsc RAMP CLK DATA TRIM0 TRIM1 TRIM2 ITH IBDSC HOLD VDD 0 discrim
-cw_ramp RAMP 0 10f
-cw_ith ITH 0 10f
-
-* four inverter loads on DATA
-xl1 DATA 0 0 vb vb y1 sky130_fd_sc_hd__inv_2
-xl2 DATA 0 0 vb vb y2 sky130_fd_sc_hd__inv_2
-xl3 DATA 0 0 vb vb y3 sky130_fd_sc_hd__inv_2
-xl4 DATA 0 0 vb vb y4 sky130_fd_sc_hd__inv_2
+* bias, integrator and discriminator with their loads
+.include benches/decision_path.inc
 
 * end at the third long period's CLK rise
 .save v(clk) v(xdsc.comparator_output) v(ramp) v(ith) v(vb)
