@@ -1101,8 +1101,8 @@ Long symbol read as short after a run of short ones
    ff_cold (0.91% at rc_high_hot). That is the circuit now, at code 3.
 
    XMEQ turns on with CLKI, as the master latch closes, and after a decision the comparator
-   output falls 0.44 to 1.5 us later (history bench at tt, ss_cold and ff_hot, 18 nA load,
-   code 5). Rows ``decision_after_shorts`` and ``decision_history`` hold the case at every
+   output falls 0.44 to 1.5 us later (history bench at tt, ss_cold and ff_hot, extracted,
+   18 nA load and code 5, before the output inverter was lengthened). Rows ``decision_after_shorts`` and ``decision_history`` hold the case at every
    corner and crossing, and ``decode_rc_high`` runs the channel at rc_high_hot and
    ff_rc_high_hot. Their figures are in the README.
 
@@ -1474,3 +1474,10 @@ Whole run
    full load, so this machine is about two to three times slower. Run P's ngspice logs give
    11,845 s of analysis time, of which the ``history`` runs and the ``decode`` runs at the
    crossings, added after run N, take 1,411 s.
+
+   Run Q, commit 4e64020 (the decision, history and trim benches sharing one include),
+   made the same way on the same machine, exited 0 after 39.6 minutes with 15,041 s of user
+   time. Its figures are the same as run P's to the printed digit. Its longest runs,
+   ``active`` and ``decode`` at ss_cold and 0.8 V peak, took 326 and 318 s, over the 300 s
+   that leaves signoff's 30-minute time-out six times clear; these decks are unchanged since
+   run N, where the longest run took 95 s.

@@ -402,4 +402,4 @@ Channel runs of the drawn core at the crossings that the specification's ranges 
      - 70 C, res and cap high: the first long symbol after ten short ones read as short.
      - serious
      - XMEQ joins LEFT to DECIDE while CLK is high.
-     - ``history`` rows ``decision_after_shorts`` and ``decision_history``, ``decode_rc_high``; met.
+     - ``history`` rows ``decision_after_shorts`` and ``decision_history``, ``decode_rc_high``; met in run P, extracted.

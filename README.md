@@ -98,7 +98,9 @@ decode took 173 s alone, and its channel runs took 190 to 290 s under the full l
 run N's longest took 95 s. Run N, commit 518c5ca, took 9.8 minutes and 65 CPU-minutes there.
 The `history` runs and the `decode` runs at the crossings, which came after run N, took
 1,411 s of the 11,845 s of analysis time that run P's ngspice logs give. On a machine with 2 cores expect about half of
-the CPU time as wall time.
+the CPU time as wall time. Run Q, commit 4e64020, gave the same figures on the same machine
+in 39.6 minutes and 15,041 s, its longest runs 326 s (`active`) and 318 s (`decode`) at
+ss_cold and 0.8 V peak.
 
 While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make layout`
 draws the slicer, integrator and discriminator into build/layout, and `make sweeps` runs the
