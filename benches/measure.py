@@ -21,6 +21,7 @@ TRIM_CODES = 8
 TRIM_TARGET_US = 9.0
 TRIM_CODE_FILE = "benches/trim_code.inc"
 MODULATED_SKIP = 4
+SETTLE_SYMBOLS = 16
 MODULATED_SYMBOLS = 8
 STEADY_BEGIN_US = 20.0
 STEADY_END_US = 40.0
@@ -145,6 +146,21 @@ def decode(time, envelope, clk, data, supply):
             if data_at(time, data, rises, position, threshold) != bits[index - 1]:
                 errors += 1
     return {"errors": errors, "delay_us": max(delays), "gaps": len(starts)}
+
+
+def short_run(time, envelope, clk, supply):
+    """Worst gap-to-edge delay in us over the gaps that follow SETTLE_SYMBOLS short symbols.
+
+    Every symbol must be short. A gap read with no CLK rise in its window reads NO_EDGE.
+    """
+    _, starts, bits, _, matched, _ = gap_edges(time, envelope, clk, supply, GAP_US)
+    if any(bits):
+        raise MeasureError("the short-symbol train holds a long symbol")
+    if len(starts) <= SETTLE_SYMBOLS:
+        raise MeasureError(f"the train has {len(starts)} gaps, so none follows {SETTLE_SYMBOLS} short symbols")
+    read = matched[SETTLE_SYMBOLS:]
+    delays = [(group[0] - start) * 1e6 if group else NO_EDGE for start, group in zip(starts[SETTLE_SYMBOLS:], read)]
+    return {"delay_us": max(delays), "gaps": len(read)}
 
 
 def symbols(time, envelope, clk, data, supply):
@@ -531,6 +547,9 @@ def run(bench, folder):
         if bench == "symbols":
             print("\n".join(symbols(time, envelope, clk, data, supply)))
         figures = decode(time, envelope, clk, data, supply)
+    elif bench == "gapdelay":
+        time, envelope, clk, supply = load(path, "v(envsrc)", "v(clk)", "v(vb)")
+        figures = short_run(time, envelope, clk, supply)
     elif bench == "startup":
         names = ("v(envsrc)", "v(clk)", "v(data)", "v(vb)", "v(vsrc)", "v(pdsrc)", "i(vsense)")
         ramp = load(os.path.join(folder, "startup_supply.dat"), *names)

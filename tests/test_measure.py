@@ -542,3 +542,58 @@ def test_clk_mid_time_of_one_pulse(rise_ns, fall_ns):
 def test_clk_mid_time_of_a_steady_clock_is_zero():
     time = np.arange(0, 10e-6, 1e-9)
     assert measure.clk_mid_us(time, np.full_like(time, VDD), np.full_like(time, VDD)) == 0.0
+
+
+def short_traces(delays, drop=None, gaps=20, long_at=None, invert=False):
+    widths = [12.5e-6 if index == long_at else 6.25e-6 for index in range(gaps - 1)]
+    starts = 10e-6 + np.concatenate([[0], np.cumsum(widths)])
+    time = np.arange(0, starts[-1] + 2e-6, STEP)
+    edges = [start + delay for index, (start, delay) in enumerate(zip(starts, delays)) if index != drop]
+    clk = pulses(time, edges)
+    if invert:
+        clk = VDD - clk
+    return time, envelope_of(time, starts), clk, np.full_like(time, VDD)
+
+
+def test_short_run_reads_the_settled_gaps():
+    figures = measure.short_run(*short_traces([0.5e-6] * 16 + [0.9e-6, 0.8e-6, 0.8e-6, 0.8e-6]))
+    assert figures["delay_us"] == pytest.approx(0.9, abs=0.01)
+    assert figures["gaps"] == 4
+
+
+@pytest.mark.parametrize("order", [(0.6e-6, 0.95e-6), (0.95e-6, 0.6e-6)])
+def test_short_run_worst_delay_in_both_orders(order):
+    figures = measure.short_run(*short_traces([0.5e-6] * 16 + [order[0], order[1]] * 2))
+    assert figures["delay_us"] == pytest.approx(0.95, abs=0.01)
+
+
+def test_short_run_ignores_the_gaps_while_ref_settles():
+    figures = measure.short_run(*short_traces([0.98e-6] * 16 + [0.7e-6] * 4))
+    assert figures["delay_us"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_short_run_missing_rise_after_settling():
+    figures = measure.short_run(*short_traces([0.5e-6] * 20, drop=18))
+    assert figures["delay_us"] == measure.NO_EDGE
+
+
+def test_short_run_counts_rises_not_falls():
+    figures = measure.short_run(*short_traces([0.4e-6] * 20, invert=True))
+    assert figures["delay_us"] == pytest.approx(1.9, abs=0.01)
+
+
+def test_short_run_with_a_long_symbol_fails():
+    with pytest.raises(measure.MeasureError, match="long symbol"):
+        measure.short_run(*short_traces([0.5e-6] * 20, long_at=10))
+
+
+def test_short_run_too_short_a_train_fails():
+    with pytest.raises(measure.MeasureError, match="16 short symbols"):
+        measure.short_run(*short_traces([0.5e-6] * 16, gaps=16))
+
+
+def test_short_run_file_without_the_clock_fails(tmp_path):
+    path = tmp_path / "gapdelay.dat"
+    path.write_text("time v(envsrc) v(vb)\n0 1 1.5\n1e-6 1 1.5\n")
+    with pytest.raises(measure.MeasureError, match="missing columns v\\(clk\\)"):
+        measure.run("gapdelay", str(tmp_path))
