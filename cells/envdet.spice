@@ -54,12 +54,12 @@ XPB6 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.
 XPB7 G2 PG CTOP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5.5 nA into the D2 gate
 
 * Hold the envelope
-* The slicer's input and the wires already put about 110 fF on ENV, so XCH is sized for the
-* fall in a gap. With about 170 fF in all, the 60 nA sink of ss_cold pulls ENV 60 mV under
-* REF within 0.4 us of a gap's start at 0.3 V peak, after eight short symbols. A 20 MHz
-* carrier then leaves about 25 mV of ripple at typical (80 nA for 50 ns), which the slicer
-* and R_avg C_avg average out, and under 1 mV at 869 MHz.
-XCH ENV VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; 60 fF, since 120 fF left the gap-to-edge delay 18 ns over at ss_cold
+* After a run of short symbols REF sits tens of millivolts under the carrier-on envelope, so
+* a gap must pull ENV that far and the slicer's built-in offset further before CLK can rise,
+* and the capacitance on ENV sets how fast it gets there. XCH is the smallest that keeps the
+* 20 MHz envelope of the benches close to the 869 MHz one. The ripple that 20 MHz leaves on
+* ENV is averaged out by the slicer and R_avg C_avg, and at 869 MHz it is about 1 mV.
+XCH ENV VSS sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; 40 fF, 30 fF put the detector bench 10.5% off at ff_hot
 
 * Wire loads
 CWA A VSS 2f

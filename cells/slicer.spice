@@ -33,19 +33,15 @@ XMB14 vgp vgp gpm VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218
 XMB15 gnm gnm VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the output NMOS
 XMB16 vgn vgn gnm VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the floating NMOS
 
-* Build the NMOS pair, INP side wider by 4:1
-* The width ratio sets DeltaV = n VT ln(K) in weak inversion, with INP
-* stronger, so OUT stays low with INP equal to INN.
+* Build the NMOS pair, INP side stronger by 5:1
+* The W/L ratio sets DeltaV = n VT ln(K) in weak inversion, with INP
+* stronger, so OUT stays low with INP equal to INN. The ratio is taken in
+* length on the INN side, which sits on REF: INP units load ENV, and at the
+* envelope's low common mode they add capacitance and little gm.
 XMN1 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
 XMN2 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN3 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN4 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN5 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN6 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN9 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN10 tlf INP tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN7 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
-XMN8 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; offset unit
+XMN7 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long offset unit, L=10 since the lower threshold of L=8 cost 10 mV of built-in offset at high common mode
+XMN8 trf INN tailn VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long offset unit
 
 * Build the PMOS pair, INN side about 2.5 times stronger
 * The INN units are twice as long, which halves their share of the offset.

@@ -10,8 +10,7 @@ PORTS = ["INP", "INN", "OUT", "IB", "HOLD", "VDD", "VSS"]
 # Rows from the bottom, each device named as in the schematic.
 # NAME*2 draws the device as two parallel halves, whose parts are NAME.1 and NAME.2.
 # Dummies are "dummy:KIND:W:L", with every terminal on the bulk net.
-N_PAIR = ["dummy:nfet_01v8_lvt:2:2", "XMN1", "XMN2", "XMN3", "XMN7", "XMN4", "XMN5", "XMN8", "XMN6",
-          "XMN9", "XMN10", "dummy:nfet_01v8_lvt:2:2"]
+N_PAIR = ["dummy:nfet_01v8_lvt:2:2", "XMN1", "XMN7", "XMN8", "XMN2", "dummy:nfet_01v8_lvt:2:2"]
 P_PAIR = ["dummy:pfet_01v8_lvt:4:4", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7", "XMP1", "XMP8", "XMP2",
           "XMP9", "XMP10", "XMP11", "XMP12", "XMP13", "dummy:pfet_01v8_lvt:4:4"]
 ROWS = [
