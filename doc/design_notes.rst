@@ -234,6 +234,67 @@ REF started at 0.01 V after the supply ramp
    after it at ss_cold. A smaller ready capacitor would give back about 9 us there; it was
    not changed, since the row holds with 12 us to spare and the cell is drawn.
 
+Gap-to-edge delay over 1 us after a run of short symbols
+   At 70 C with res and cap high, a gap that followed a long run of short symbols gave its
+   CLK edge more than 1 us after the gap began. The ``gapdelay`` bench runs the channel
+   through twenty short symbols at 0.3 V peak and reads the last four gaps, and its row
+   ``delay_after_shorts`` in signoff/crossings.toml read 1.144 us at rc_high_hot,
+   1.116 us at tt_rc_high_hot (tt, 1.5 V) and 1.060 us at ff_rc_high_hot. The ``decode``
+   bench had not shown it. It runs nine short symbols after a steady carrier, and at these
+   crossings only its errors are a row.
+
+   A copy of the bench with ENV, ENVM, REF and the slicer's nodes written out split the
+   worst gap at tt_rc_high_hot. Under a gap every 6.25 us REF settles 45 mV under the
+   carrier-on envelope of 0.273 V. ENVM crossed REF 0.18 us after the gap began and fell at
+   0.25 V/us until it reached the mean level of node A at about 0.4 us, when D2 ties ENV
+   to A and ENV creeps on at 0.045 V/us. OAB crossed mid-rail at 1.08 us and CLK rose at
+   1.12 us, so the slicer took about 0.7 us on an overdrive that grew from 40 to 85 mV.
+
+   Single changes in the same bench gave the delays below at tt_rc_high_hot, with the
+   slicer, integrator and discriminator extracted.
+
+   .. table:: Delay after a run of short symbols, tt_rc_high_hot, 0.3 V peak
+
+      ====================================================  ===========  =========================
+      change                                                delay (us)   cost
+      ====================================================  ===========  =========================
+      none                                                  1.116
+      sink of 10 units instead of 8                         1.042        ENV_high 0.27 to 0.20 V
+      hold capacitor XCH removed                            1.025        detector bench 17 to 39%
+      slicer bias 1.5 times (IBSLC)                         0.899        about 90 nA of supply
+      coupling capacitor XCC halved                         1.152        REF sags 51 mV
+      D2 gate feed of 5 units instead of 7                  1.037        ENV_high 0.16 V
+      ====================================================  ===========  =========================
+
+   The slicer's speed dominates, but a faster slicer needs supply current that ff_hot does
+   not have (``modulated_current`` read 0.797 uA there against 0.8 uA). The sink draws its
+   current from the field and the capacitance on ENV costs nothing, so the repair takes
+   load off ENV. A faster or deeper fall also deepens REF's sag, which is why halving XCC
+   did not help. Three attempts are recorded.
+
+   1. A larger sink. Eleven units gave 0.949 us at both 1.4 and 1.5 V crossings and
+      twelve 0.885 to 0.900 us, but the envelope at 0.3 V peak fell to 0.15 and 0.11 V
+      there, and ff_hot rose from 0.891 to 0.974 us with eleven. Not kept.
+   2. XCH removed, with ten sink units. Both hot crossings read 0.948 us, but the
+      ``detector`` bench, whose ENV carries no slicer, read 17 to 39% off the 869 MHz
+      envelope. XCH at 40 fF keeps that bench at 7.9% at ff_hot, and 30 fF read 10.5%.
+   3. The slicer's NMOS pair takes its 4:1 ratio in length on the INN side. Six of the
+      eight INP units added capacitance to ENV and little gm at its low common mode. With
+      two INP units of W = 2 um, L = 2 um and two INN units of L = 8 um, and XCH at 40 fF,
+      the row read 0.969, 0.983 and 0.990 us at tt_rc_high_hot, rc_high_hot and
+      ff_rc_high_hot. The longer units' lower threshold cost 10 mV of built-in offset at
+      high common mode, and 30 samples at ss_cold gave a margin of 4.96 mV there against
+      8 mV. L = 12 um read 0.988, 0.998 and 1.025 us, and its sample draw gave 7.12 mV of
+      margin at 0.1 V. L = 10 um is kept.
+
+   Run R (below) reads 0.976, 0.991 and 1.011 us at tt_rc_high_hot, rc_high_hot and
+   ff_rc_high_hot, so ff_rc_high_hot stays open in signoff/pending. The ``delay`` row moved
+   from 0.913, 0.962 and 0.885 us to 0.788, 0.823 and 0.815 us at tt, ss_cold and ff_hot,
+   the worst ``detector_match`` from 5.14 to 7.92% (ff_hot, 0.3 V peak), and the worst
+   built-in offset margin from 9.82 to 12.80 mV. The slicer alone reads an offset sigma of
+   5.84, 7.03 and 6.17 mV (``slicer_offset_sigma``, limit 8 mV) against 5.43, 6.52 and
+   5.25 mV before.
+
 Supply current
 --------------
 
@@ -1481,3 +1542,9 @@ Whole run
    ``active`` and ``decode`` at ss_cold and 0.8 V peak, took 326 and 318 s, over the 300 s
    that leaves signoff's 30-minute time-out six times clear; these decks are unchanged since
    run N, where the longest run took 95 s.
+
+   Run R, the whole ``make signoff`` of the tree of commit e8d68aa (the envelope's load
+   cut), made alone on the same machine before two comment lines of the envelope detector
+   were reworded, took 31.2 minutes and 13,148 s of user time. Its verdicts are those of
+   run P, with ``delay_after_shorts`` open at ff_rc_high_hot, and its longest run was
+   ``decode`` at rc_high_hot and 0.8 V peak, at 286 s of analysis time.

@@ -10,8 +10,9 @@ figure is a guide, not a sign-off. Run A is the whole sign-off run of commit e14
 clean clone, and run B the one of commit 2e48e01, which changed one switch of the
 integrator. Run C is the whole ``make signoff`` run of commit 0e883d2, the first with the
 slicer extracted in the channel (all 2026-12-22), and run D the one of commit 0346396,
-which changed the envelope detector's hold capacitor and hold signal (2026-12-23). A
-``signoff sim`` run is named by its command.
+which changed the envelope detector's hold capacitor and hold signal (2026-12-23). Runs
+from E on are described at the end of the design notes. A ``signoff sim`` run is named by
+its command.
 
 First review of the plan
 ------------------------
@@ -38,7 +39,7 @@ First review of the plan
      - serious
      - Both input pairs are low-Vt; the PMOS pair is sized for its larger mismatch.
      - Slicer common-mode sweep at 60 mV overdrive at ss_cold, and
-       ``decode`` at 0.45 and 0.6 V at every corner. The sweep is now the bench ``sweep_slicer_cm`` (``make sweeps``). On the present slicer, extracted, it gives 0.58 to 0.79 us at tt, 0.62 to 0.89 us at ss_cold and 0.64 to 0.87 us at ff_hot (``signoff sim signoff/demod.toml sweep_slicer_cm`` at each corner), over the 0.35 us budget at every point, and it is on the list of open items; ``decode`` passes at 0.45 and 0.6 V at all three corners (run C).
+       ``decode`` at 0.45 and 0.6 V at every corner. The sweep is now the bench ``sweep_slicer_cm`` (``make sweeps``). On the present slicer, extracted, it gives 0.61 to 0.77 us at tt, 0.68 to 0.84 us at ss_cold and 0.68 to 0.82 us at ff_hot (``signoff sim signoff/demod.toml sweep_slicer_cm`` at each corner, commit e8d68aa), over the 0.35 us budget at every point, and it is on the list of open items; ``decode`` passes at 0.45 and 0.6 V at all three corners (run C).
    * - R3
      - ss_cold, 0.8 V peak: a standard transmission gate carrying ENV near 0.8 V has both
        devices off and clips ENVM.
@@ -92,9 +93,9 @@ First review of the plan
      - 0.3 V peak after a run of short symbols: ENV falls too slowly and the delay
        reaches 1.02 us.
      - serious
-     - The envelope node carries a 60 fF hold capacitor and about 0.17 pF in all with ENVM and the slicer's input; the sink is eight mirror units (80 to 100 nA); R_avg is ten 0.35 um segments of 6.4 Mohm in all.
+     - The envelope node carries a 40 fF hold capacitor and the slicer's input, of which only two NMOS INP units; the sink is eight mirror units (80 to 100 nA); R_avg is ten 0.35 um segments of 6.4 Mohm in all.
      - ``decode`` has eight short symbols before the measured gaps; row ``delay``.
-       Run D, extracted core: 0.915, 0.963 and 0.885 us at tt, ss_cold and ff_hot, met. Run C, with 120 fF, had missed ss_cold at 1.018 us; the extracted slicer is about 0.25 us slower than its schematic.
+       Run R, extracted core: 0.788, 0.823 and 0.815 us at tt, ss_cold and ff_hot, met (run D, with 60 fF and eight INP units: 0.915, 0.963 and 0.885 us). Run C, with 120 fF, had missed ss_cold at 1.018 us; the extracted slicer is about 0.25 us slower than its schematic.
    * - m1
      - CI time estimated at 15 to 36 minutes.
      - minor
@@ -321,8 +322,8 @@ clean-clone ``.ci/run`` of commit e4a8375, the first with the shortened benches.
        parts miss the 1 us row.
      - serious
      - None yet.
-     - Open (``delay_mismatch`` in signoff/pending); the ``gapdelay`` bench and the
-       ``delay_spread`` row are not built.
+     - Open (``delay_mismatch`` in signoff/pending); the ``gapdelay`` bench is built, the
+       ``delay_spread`` row is not.
    * - E2
      - The sign-off did not fit its machine: 683 CPU-minutes, and a ``startup`` run past
        signoff's 30-minute time-out, so SIGNOFF FAIL.
@@ -403,3 +404,8 @@ Channel runs of the drawn core at the crossings that the specification's ranges 
      - serious
      - XMEQ joins LEFT to DECIDE while CLK is high.
      - ``history`` rows ``decision_after_shorts`` and ``decision_history``, ``decode_rc_high``; met in run P, extracted.
+   * - X2
+     - 70 C, res and cap high: CLK over 1 us after a gap that follows many short symbols.
+     - serious
+     - Two slicer NMOS INP units, XCH 40 fF.
+     - ``delay_after_shorts``; met at rc_high_hot and tt_rc_high_hot, open at ff_rc_high_hot (run R, extracted).
