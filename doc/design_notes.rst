@@ -260,11 +260,15 @@ Gap-to-edge delay over 1 us after a run of short symbols
       ====================================================  ===========  =========================
       none                                                  1.116
       sink of 10 units instead of 8                         1.042        ENV_high 0.27 to 0.20 V
-      hold capacitor XCH removed                            1.025        detector bench 17 to 39%
-      slicer bias 1.5 times (IBSLC)                         0.899        about 90 nA of supply
+      hold capacitor XCH removed                            1.025        see attempt 2
+      slicer bias 1.5 times (IBSLC)                         0.899        about 90 nA (estimate)
       coupling capacitor XCC halved                         1.152        REF sags 51 mV
       D2 gate feed of 5 units instead of 7                  1.037        ENV_high 0.16 V
       ====================================================  ===========  =========================
+
+   A slicer line of 1.25 times, made as one W = 1.25 um output device in the bias cell, read
+   1.137 us. That run is not explained. The 1.5 times line above adds a second output device
+   of W = 0.5 um.
 
    The slicer's speed dominates, but a faster slicer needs supply current that ff_hot does
    not have (``modulated_current`` read 0.797 uA there against 0.8 uA). The sink draws its
@@ -273,8 +277,8 @@ Gap-to-edge delay over 1 us after a run of short symbols
    did not help. Three attempts are recorded.
 
    1. A larger sink. Eleven units gave 0.949 us at both 1.4 and 1.5 V crossings and
-      twelve 0.885 to 0.900 us, but the envelope at 0.3 V peak fell to 0.15 and 0.11 V
-      there, and ff_hot rose from 0.891 to 0.974 us with eleven. Not kept.
+      twelve 0.885 to 0.900 us, but the envelope at 0.3 V peak fell to 0.15 to 0.16 V and
+      0.11 to 0.12 V there, and ff_hot rose from 0.891 to 0.974 us with eleven. Not kept.
    2. XCH removed, with ten sink units. Both hot crossings read 0.948 us, but the
       ``detector`` bench, whose ENV carries no slicer, read 17 to 39% off the 869 MHz
       envelope. XCH at 40 fF keeps that bench at 7.9% at ff_hot, and 30 fF read 10.5%.
