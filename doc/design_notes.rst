@@ -1552,3 +1552,9 @@ Whole run
    were reworded, took 31.2 minutes and 13,148 s of user time. Its verdicts are those of
    run P, with ``delay_after_shorts`` open at ff_rc_high_hot, and its longest run was
    ``decode`` at rc_high_hot and 0.8 V peak, at 286 s of analysis time.
+
+   Run S, the clean-clone ``.ci/run`` of commit d4ae6f6 (run R's circuit with its notes),
+   made as CI runs it alone on the same machine, exited 0 after 35.3 minutes with 14,123 s
+   of user time. Every figure file is byte-identical to run R's, ``make demo`` decoded the
+   pattern with no error and 150 tests passed. Its longest run was ``decode`` at
+   rc_high_hot and 0.8 V peak, at 270 s of analysis time.

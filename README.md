@@ -21,7 +21,8 @@ Every block is a transistor schematic. The slicer, the integrator and the discri
 also drawn by `layout/draw.py` and pass the kit's DRC (KLayout and Magic) and LVS. The
 channel rows simulate these three cells extracted from their layouts (capacitance), with
 `envdet`, `bias`, `tgmux` and `avg` as schematics. The figures come from run R, the whole
-`make signoff` of commit e8d68aa (2026-12-24). `signoff` labels
+`make signoff` of commit e8d68aa, and run S, the clean-clone `.ci/run` of commit d4ae6f6,
+gave the same (2026-12-24). `signoff` labels
 its channel rows "on the schematic" although the drawn cells were extracted; that is listed
 as a tool item in `signoff/pending`.
 
@@ -91,17 +92,12 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS` is 
 | `make test` | installs the Python packages, runs the measurement tests, draws the core cells, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `make demo` draws the core cells and runs one `decode` run, 1 to 3 minutes of CPU time.
-`make test` is what `.ci/run` calls, followed by `make demo`. In run P, a clean clone of
-commit 3ee0831 on 8 cores, `.ci/run` took 35.1 minutes of wall time and 223 CPU-minutes
-(13,396 s) of user CPU time, and its longest ngspice run took 284 s (an `active` run at
-ss_cold and 0.8 V peak). That machine was slower than the one of runs I to N: its `make demo`
-decode took 173 s alone, and its channel runs took 190 to 290 s under the full load, where
-run N's longest took 95 s. Run N, commit 518c5ca, took 9.8 minutes and 65 CPU-minutes there.
-The `history` runs and the `decode` runs at the crossings, which came after run N, took
-1,411 s of the 11,845 s of analysis time that run P's ngspice logs give. On a machine with 2 cores expect about half of
-the CPU time as wall time. Run Q, commit 4e64020, gave the same figures on the same machine
-in 39.6 minutes and 15,041 s, its longest runs 326 s (`active`) and 318 s (`decode`) at
-ss_cold and 0.8 V peak.
+`make test` is what `.ci/run` calls, followed by `make demo`. In run S, a clean clone of
+commit d4ae6f6 on 8 cores, `.ci/run` took 35.3 minutes of wall time and 235 CPU-minutes
+(14,123 s) of user CPU time, and its longest ngspice run took 270 s of analysis time (a
+`decode` run at rc_high_hot and 0.8 V peak). That machine is slower than the one of runs I
+to N, where run N, commit 518c5ca, took 9.8 minutes and 65 CPU-minutes and its longest run
+95 s. On a machine with 2 cores expect about half of the CPU time as wall time.
 
 While you design, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make layout`
 draws the slicer, integrator and discriminator into build/layout, and `make sweeps` runs the
